@@ -1,0 +1,46 @@
+# baobab-tick: build and test entry points.
+#   make demo   conversion sweep at typical through the whole circuit (current, code, ideal code)
+#   make test   what CI runs: RTL lint and code-law case, then `signoff run`
+SHELL := /bin/bash
+ROOT  := $(CURDIR)
+RTL   := rtl/bt_seq.sv rtl/bt_seq_cosim.sv
+COSIM := build/cosim/bt_seq_cosim.so
+CONFIG := signoff/baobab_tick.toml
+
+.PHONY: all cosim lint rtl-test demo signoff test clean
+
+all: cosim
+
+# The sequencer as a d_cosim library, built by ngspice's vlnggen with Verilator.
+# vlnggen names the library after the first .v file; with .sv sources it writes '.so'.
+cosim: $(COSIM)
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module bt_seq_cosim \
+	  $(ROOT)/rtl/bt_seq_cosim.sv $(ROOT)/rtl/bt_seq.sv > vlnggen.log 2>&1
+	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+lint:
+	verilator --lint-only -Wall --top-module bt_seq_cosim $(RTL)
+
+# Design review R4 and the second review's cases 1 and 2: tests/cases/tb_code_law.sv.
+rtl-test:
+	rm -rf build/rtl_test && mkdir -p build/rtl_test
+	verilator --binary --timing --no-sched-zero-delay -Wno-fatal -Wno-lint \
+	  --top-module tb_code_law tests/cases/tb_code_law.sv rtl/bt_seq.sv \
+	  -Mdir build/rtl_test > build/rtl_test/build.log 2>&1 || { tail -20 build/rtl_test/build.log; exit 1; }
+	build/rtl_test/Vtb_code_law | tee build/rtl_test/run.log
+	grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl_test/run.log
+
+demo: cosim
+	signoff sim $(CONFIG) demo --corner tt
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+test: cosim
+	bash tests/run.sh
+
+clean:
+	rm -rf build

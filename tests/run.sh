@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# The project's test command (make test): RTL lint, the RTL code-law case, and the sign-off run.
+# Each part counts as passed or failed; a part that cannot run fails. Ends on "N passed, N failed".
+set -u
+cd "$(dirname "$0")/.."
+passed=0
+failed=0
+part() {
+  local name=$1; shift
+  echo "== $name: $*"
+  if "$@"; then
+    passed=$((passed + 1)); echo "== $name: passed"
+  else
+    failed=$((failed + 1)); echo "== $name: FAILED"
+  fi
+}
+signoff_run() {
+  mkdir -p build
+  signoff run signoff/baobab_tick.toml 2>&1 | tee build/signoff.log
+  local verdict
+  verdict=$(tail -n 1 build/signoff.log)
+  case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) return 0 ;;
+    *) return 1 ;;
+  esac
+}
+part lint make -s lint
+part rtl-code-law make -s rtl-test
+part signoff signoff_run
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -13,8 +13,8 @@ vdd  vdd  0 {vdd}
 vref vref 0 {vref}
 vthr vthr 0 {vthr}
 vclk clk  0 PULSE(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
-* rst_n: one falling edge to clear the sequencer's flops, released at 50 ns
-vrstn rstn 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
+* rst_n low from the start (every sequencer flop resets to 0: SLEEP), released at 50 ns
+vrstn rstn 0 PWL(0 0 50n 0 50.1n {vdd})
 vreq  req  0 PWL(0 0 100n 0 100.1n {vdd})
 iin  0 iin 1u
 cs   iin vref 2p
@@ -37,7 +37,7 @@ repeat 5
   let tcmp = -1
   let tval = -1
   meas tran trst when v(rst)=$&vh fall=$&n
-  meas tran tcmp when v(cmp)=$&vh rise=$&n
+  meas tran tcmp when v(cmp)=$&vh rise=1 td=$&trst
   meas tran tval when v(valid)=0.5 rise=$&n
   if trst > 0 & tcmp > trst & tval > tcmp
     let tq = tval + 2e-9

@@ -1,7 +1,7 @@
 ramp: linearity of the edge time against t = a/I + b (row linearity, design review R2, R3)
-* bt_core, rst and hold driven as the sequencer drives them (WAKE: hold 3 us, rst 6 us), then
+* bt_core, rst and hold driven as the sequencer drives them (SLEEP 0.1 us; WAKE: hold 3 us, rst 6 us after pd falls), then
 * integration from the rst falling edge; the input current flows all the time, through reset too.
-* Reference instant: the rst falling edge at the core port (v(rst) = vdd/2). Edge: v(cmp) = vdd/2.
+* Reference instant: the rst falling edge at the core port (v(rst) = vdd/2). Edge: the first v(cmp) = vdd/2 rising after it.
 * Sense mirror: current source I into iin returning through VSS, 2 pF and 1 GOhm from iin to vref.
 * The line t = a/I + b goes through the 100 nA and 1 uA points; lin_err_pct is the larger error
 * of the 250 nA and 500 nA points against it, in percent of the line.
@@ -13,9 +13,10 @@ ramp: linearity of the edge time against t = a/I + b (row linearity, design revi
 vdd  vdd  0 {vdd}
 vref vref 0 {vref}
 vthr vthr 0 {vthr}
-vpd  pd   0 0
-vhold hold 0 PWL(0 {vdd} 3u {vdd} 3.0001u 0)
-vrst  rst  0 PWL(0 {vdd} 6u {vdd} 6.0001u 0)
+* pd falls at 0.1 us (the bias starts on that edge), hold 300 cycles later, rst 600 cycles later
+vpd  pd   0 PWL(0 {vdd} 0.1u {vdd} 0.1001u 0)
+vhold hold 0 PWL(0 {vdd} 3.1u {vdd} 3.1001u 0)
+vrst  rst  0 PWL(0 {vdd} 6.1u {vdd} 6.1001u 0)
 * sense mirror
 iin  0 iin {iin_val}
 .save v(vdd) v(rst) v(cmp)
@@ -38,13 +39,13 @@ repeat 4
   let ival = ilist[k]
   alterparam iin_val = $&ival
   reset
-  let tstop = 6.3e-6 + 0.5e-12/ival*1.5
+  let tstop = 6.4e-6 + 0.5e-12/ival*1.5
   tran 1n $&tstop 0 1n
   let vh = v(vdd)[0]/2
   let trst = -1
   let tcmp = -1
   meas tran trst when v(rst)=$&vh fall=1
-  meas tran tcmp when v(cmp)=$&vh rise=1
+  meas tran tcmp when v(cmp)=$&vh rise=1 td=$&trst
   if trst > 0 & tcmp > trst
     let tedge[k] = tcmp - trst
   else

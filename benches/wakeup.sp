@@ -14,7 +14,7 @@ vdd  vdd  0 {vdd}
 vref vref 0 {vref}
 vthr vthr 0 {vthr}
 vclk clk  0 PULSE(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
-vrstn rstn 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
+vrstn rstn 0 PWL(0 0 50n 0 50.1n {vdd})
 vreq  req  0 PWL(0 0 20u 0 20.0001u {vdd})
 iin  0 iin 1u
 cs   iin vref 2p

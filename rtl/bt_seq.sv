@@ -70,7 +70,12 @@ module bt_seq #(
     end
   end
 
+  // pd, rst and hold are kept inverted (en_q, integ_q, rel_q) so that every flop of the sequencer
+  // resets to 0: the all-zero state is SLEEP with pd = rst = hold = 1.
   state_t      state;
+  logic        en_q;     // pd   = !en_q
+  logic        integ_q;  // rst  = !integ_q
+  logic        rel_q;    // hold = !rel_q
   logic [9:0]  tcnt;     // cycles in WAKE and RESET
   logic [1:0]  lat;      // gate delay of the code counter in INTEG
   logic [13:0] cnt;      // code counter: floor(f_clk*t) of the current reading
@@ -82,9 +87,9 @@ module bt_seq #(
   always_ff @(posedge clk or negedge rst_sync) begin
     if (!rst_sync) begin
       state <= SLEEP;
-      pd    <= 1'b1;
-      rst   <= 1'b1;
-      hold  <= 1'b1;
+      en_q  <= 1'b0;
+      integ_q <= 1'b0;
+      rel_q <= 1'b0;
       busy  <= 1'b0;
       tcnt  <= '0;
       lat   <= '0;
@@ -99,17 +104,17 @@ module bt_seq #(
         SLEEP: begin
           if (req) begin
             state <= WAKE;
-            pd    <= 1'b0;
+            en_q  <= 1'b1;
             busy  <= 1'b1;
             tcnt  <= '0;
           end
         end
         WAKE: begin
           tcnt <= tcnt + 10'd1;
-          if (tcnt == 10'(HOLD_CYC - 1)) hold <= 1'b0;
+          if (tcnt == 10'(HOLD_CYC - 1)) rel_q <= 1'b1;
           if (tcnt == 10'(WAKE_CYC - 1)) begin
             state <= INTEG;            // this edge drops rst: t = 0
-            rst   <= 1'b0;
+            integ_q <= 1'b1;
             lat   <= '0;
             cnt   <= '0;
             armed <= 1'b0;
@@ -124,7 +129,7 @@ module bt_seq #(
             ovf   <= overflow;
             valid <= 1'b1;
             state <= RESET;
-            rst   <= 1'b1;
+            integ_q <= 1'b0;
             tcnt  <= '0;
           end
         end
@@ -133,14 +138,14 @@ module bt_seq #(
           if (tcnt == 10'(RST_CYC - 1)) begin
             if (req) begin
               state <= INTEG;          // back to back: this edge drops rst
-              rst   <= 1'b0;
+              integ_q <= 1'b1;
               lat   <= '0;
               cnt   <= '0;
               armed <= 1'b0;
             end else begin
               state <= SLEEP;
-              pd    <= 1'b1;
-              hold  <= 1'b1;
+              en_q  <= 1'b0;
+              rel_q <= 1'b0;
               busy  <= 1'b0;
             end
           end
@@ -149,5 +154,9 @@ module bt_seq #(
       endcase
     end
   end
+
+  assign pd   = ~en_q;
+  assign rst  = ~integ_q;
+  assign hold = ~rel_q;
 
 endmodule

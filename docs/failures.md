@@ -32,3 +32,20 @@ showed them (bench, corner). Newest at the end of each block's list.
 - **Residual 2.65 ns against the 2 ns row** (cmp_slope: tt 2.65, ss_cold 2.59, ff_hot 2.66 ns; first cut,
   attempt 1). Cause: the node after the gain stage (about 10 fF) is charged from 0 V to its trip level
   (~0.55 V) by the gain stage's tail-limited current, a slope^-1/2-like term of 8-10 ns at 1 V/us.
+- **Hysteresis gain stage, second try** (cross-coupled nfet loads, k = 1.5): residual 4.37 ns at tt. Cause:
+  the state passes the fold slowly; the snap came 22-69 ns after the preamp crossed, later at slower
+  slopes. Fix: dropped; a linear gain stage with a catch on X instead.
+- **Catch gate on the mirror diode:** X rested at 0.17 V against a 0.7 V trip, and the catch's gate
+  capacitance landed on X; residual 4.15 ns. Cause: the catch's Vgs nearly equals the mirror's. Fix: the
+  catch gate is driven from a replica stack of the catch and trip devices.
+- **Catch rest level too close to the trip** (replica current equal to the trip current): the comparator
+  fired before the crossing on slow ramps (delay at 0.1 V/us = -0.5 ns). Cause: X reaches the trip along
+  the catch's logarithmic curve before the stage balances. Fix: replica current at about 1/3 of the trip
+  current; 1/2 still missed at ff_hot (2.0007 ns).
+- **Narrow pfet current source:** a W=0.5 L=4 pfet as a half-current unit gave more current than meant at
+  ss (narrow-width effect); W=1 L=8 stopped the simulation at ss ("Pclm is not positive", a model bin
+  limit). Fix: W=1 L=4 units in series.
+- **Slow trip stage after the catch** (residual still 2.5 ns): the charge-limited node moved from X to Y,
+  loaded by a W=1/0.42 L=0.5 inverter. Fix: W=0.42 inverters after Y, L = 0.5 um only on devices that are
+  off in power-down. Attempt 2 result: resid_ns 1.68 (tt), 1.48 (ss_cold), 1.46 ns (ff_hot), cmp_slope,
+  `signoff sim signoff/baobab_tick.toml cmp_slope --corner X`, 2026-12-22.

@@ -1,8 +1,10 @@
 * bt_macro_cosim: bench wrapper of the whole macro for whole-circuit decks (convert, wakeup).
 * bt_core on transistors, and the sequencer bt_seq compiled by Verilator (make cosim) and run by
 * ngspice's d_cosim. Bridges: comparator, req, rst_n and clk into the sequencer at vdd/2;
-* pd, rst and hold back to the core at VDD/VSS levels. The code, valid, ovf and busy come out at
-* 0/1 V for measurement, the code also as one node CODE (volts = counts).
+* pd, rst and hold back to the core at VDD/VSS levels. The sequencer's wrapper gives these three
+* inverted (d_cosim drives 0 until its first evaluation, after the operating point), and their
+* bridge inverts them back (out_low = VDD): the operating point sees SLEEP.
+* The code, valid, ovf and busy come out at 0/1 V for measurement, the code also as one node CODE (volts = counts).
 * Bridge and d_cosim delays are 10 ps, edges 0.1 ns: the bench means no gate delay of its own.
 * Not the product's digital: the macro's sequencer is synthesised logic (flow/, a later issue).
 .include ../ip/bt_core.spice
@@ -10,10 +12,10 @@
 xcore VDD VSS VREF VTHR IIN PD RST HOLD CMP bt_core
 aadc [CMP REQ RSTN CLK] [cmp_d req_d rstn_d clk_d] bt_adc
 .model bt_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-adut [cmp_d req_d rstn_d clk_d] [busy_d ovf_d valid_d c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 hold_d rst_d pd_d] bt_seq
+adut [cmp_d req_d rstn_d clk_d] [busy_d ovf_d valid_d c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 hold_b rst_b pd_b] bt_seq
 .model bt_seq d_cosim simulation="$ROOT/build/cosim/bt_seq_cosim.so" delay=10p
-adacv [pd_d rst_d hold_d] [PD RST HOLD] bt_dac_vdd
-.model bt_dac_vdd dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+adacv [pd_b rst_b hold_b] [PD RST HOLD] bt_dac_inv
+.model bt_dac_inv dac_bridge out_low={vdd} out_high=0 t_rise=0.1n t_fall=0.1n
 adac1 [valid_d ovf_d busy_d c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [VALID OVF BUSY b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] bt_dac_1v
 .model bt_dac_1v dac_bridge out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n
 bcode CODE VSS V = v(b13)*8192 + v(b12)*4096 + v(b11)*2048 + v(b10)*1024 + v(b9)*512 + v(b8)*256 + v(b7)*128 + v(b6)*64 + v(b5)*32 + v(b4)*16 + v(b3)*8 + v(b2)*4 + v(b1)*2 + v(b0)*1

@@ -1,7 +1,8 @@
 leak: integrator-node leakage with the reset switch open (row leakage, design review R5)
 * bt_core in INTEG (pd = rst = hold = 0): S1 and S2 open, S3 holds m at vref. iin is held at
-* vref + 20 mV (the OTA offset plus I/Gm that S1 sees in operation), vint is forced over
-* 0.4-1.0 V. The leakage is the current in the source that holds iin; no sense-mirror model here,
+* vref + 40 mV, vint is forced over 0.4-1.0 V. Design review R5 asks for vref + 20 mV (offset plus
+* I/Gm); the integrator's own bench (integ.sp, tt) reads iin - vref = 38.7 mV while integrating
+* 1 uA, so the bench holds iin at the larger drop that S1 sees in operation. The leakage is the current in the source that holds iin; no sense-mirror model here,
 * as its 1 GOhm is outside the macro. ileak_pa is the worst magnitude over the sweep.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bt_core.spice
@@ -13,7 +14,7 @@ vthr vthr 0 {vthr}
 vpd   pd   0 0
 vhold hold 0 0
 vrst  rst  0 0
-viin  iin  0 {vref+0.02}
+viin  iin  0 {vref+0.04}
 vvint vint 0 {vref}
 xcore vdd 0 vref vthr iin pd rst hold cmp bt_core
 * vint is the integrator's output: drive it through the core's inner node.

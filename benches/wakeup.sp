@@ -2,13 +2,15 @@ wakeup: first code after the 600-cycle wake-up against the steady code (row wake
 * Whole circuit (bt_core on transistors, the sequencer through d_cosim). The macro sleeps for
 * 20 us (pd = rst = hold = 1, the sense current returning into vref through S1 and S3), then req
 * goes high and stays: WAKE (600 cycles, hold for the first 300), then back-to-back readings at
-* 1 uA. first = the first code, steady = the fourth; code_step = |first - steady|.
+* 1 uA. first = the first code, steady = the fourth; code_step = |first - steady| (the row).
+* Then the same at 10 nA (design review R1), two readings: code_step_10n = |first - second|.
 * Also printed: peak v(iin) and v(vint) over sleep and wake (R1), and v(iin) - v(vint) at the end
 * of WAKE and at the end of each RESET, just before rst falls (R2: settling against the state a
 * long reset reaches).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bt_macro_cosim.spice
 .param vdd=1.8 vref=1.0 vthr=0.5
+.param iin_val=1u
 
 vdd  vdd  0 {vdd}
 vref vref 0 {vref}
@@ -16,7 +18,7 @@ vthr vthr 0 {vthr}
 vclk clk  0 PULSE(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
 vrstn rstn 0 PWL(0 0 50n 0 50.1n {vdd})
 vreq  req  0 PWL(0 0 20u 0 20.0001u {vdd})
-iin  0 iin 1u
+iin  0 iin {iin_val}
 cs   iin vref 2p
 rs   iin vref 1G
 xm vdd 0 vref vthr iin clk rstn req pd rst hold cmp code valid ovf busy bt_macro_cosim
@@ -62,6 +64,33 @@ if ok = 1
   echo "code_step = $&code_step"
 else
   echo "wakeup: fewer than four readings"
+end
+* 10 nA: sleep 20 us, wake, two readings of about 50 us each
+alterparam iin_val = 10n
+reset
+tran 1n 130u 0 2n
+let vh = v(vdd)[0]/2
+let trst = -1
+let tval1 = -1
+let tval2 = -1
+meas tran trst when v(rst)=$&vh fall=1
+meas tran tval1 when v(valid)=0.5 rise=1
+meas tran tval2 when v(valid)=0.5 rise=2
+meas tran viin_pk10 max v(iin) from=0 to=26u
+meas tran vint_pk10 max v(xm.xcore.vint) from=0 to=26u
+echo "viin_peak_10n_v = $&viin_pk10"
+echo "vint_peak_10n_v = $&vint_pk10"
+if trst > 0 & tval1 > trst & tval2 > tval1
+  let tq1 = tval1 + 2e-9
+  let tq2 = tval2 + 2e-9
+  meas tran c1 find v(code) at=$&tq1
+  meas tran c2 find v(code) at=$&tq2
+  let code_step_10n = abs(c1 - c2)
+  echo "first_10n = $&c1"
+  echo "second_10n = $&c2"
+  echo "code_step_10n = $&code_step_10n"
+else
+  echo "wakeup: fewer than two readings at 10 nA"
 end
 .endc
 .end

@@ -65,10 +65,10 @@ if ok = 1
 else
   echo "wakeup: fewer than four readings"
 end
-* 10 nA: sleep 20 us, wake, two readings of about 50 us each
+* 10 nA: sleep 20 us, wake, two readings of 45-60 us each over the corners
 alterparam iin_val = 10n
 reset
-tran 1n 130u 0 2n
+tran 1n 160u 0 2n
 let vh = v(vdd)[0]/2
 let trst = -1
 let tval1 = -1

@@ -49,3 +49,47 @@ showed them (bench, corner). Newest at the end of each block's list.
   loaded by a W=1/0.42 L=0.5 inverter. Fix: W=0.42 inverters after Y, L = 0.5 um only on devices that are
   off in power-down. Attempt 2 result: resid_ns 1.68 (tt), 1.48 (ss_cold), 1.46 ns (ff_hot), cmp_slope,
   `signoff sim signoff/baobab_tick.toml cmp_slope --corner X`, 2026-12-22.
+
+## bt_integrator
+- **Mirror ratios set by width were wrong.** The kit's narrow-width effect gives a W=1 pfet 2.6x the
+  current density of a W=10 one, so a "10x" folding source gave 0.98 uA instead of 2.5 uA, the fold nodes
+  collapsed and IIN went to 10 V. Fix: every mirror built from identical unit instances.
+- **Folding source in triode.** pfet |Vt| is about 1 V at L=4, so a cascode gate VPC of 0.64 V left the
+  folding source 84 mV. Fix: a weaker VPC diode (composite L=24): VPC = 0.43 V, 0.24 V across the source.
+- **NMOS mirror in triode** (0.097 V across N1 at 1.5 uA). Cause: W=1 L=4 too weak. Fix: W=3 L=3, also
+  better for offset, and a VNC stack of L=24.
+- **Gain 60.2 dB at VINT = 0.4 V, ff 70 C.** Cause: short NMOS cascodes (L=1). Fix: L=2; 68 dB.
+- **m floating on the INTEG edge.** With all three switches switching at once, the gate edges pulled m to
+  0.4 V, forward-biased S2's well (on VINT) and kicked IIN by -70 mV. Fix: S1 opens, then S3 closes, then
+  S2 opens, with an antiphase dummy D2 on VINT.
+- **S1 charge injection of -34 fC** (-34 mV at the start of the ramp). Fix: a half-size antiphase dummy D1
+  on IIN; -3.5 fC (integ.sp, tt).
+- **Reset settling 419 ns (tt), 449 ns (ff 70 C) to 0.5 mV** against the 400 ns of RESET (integ.sp,
+  plain ngspice, nominal res and cap). Cause: the beta = 1 loop time constant is about 80 ns (Gm 35 uS into
+  2.3 pF). Not fixed yet: the wakeup row is met at every corner (first against steady code within one
+  count), but the budget of the plan is missed; options are a larger tail current or N_RST = 50.
+- **Offset at 1 uA is 39 mV, not the 20 mV of the plan** (integ.sp, tt): Vd = I/Gm of about 30 mV plus a
+  dynamic 9 mV while 0.3 pF on VINT is slewed. It is proportional to I, so it goes into b.
+
+## Benches and co-simulation
+- **The sense node at 1000 V at t = 0 of the whole-circuit decks.** d_cosim drives every output 0 until its
+  first evaluation, which comes after the operating point, so the operating point saw pd = rst = hold = 0:
+  S1 open, the bias off, and 1 uA into 1 GOhm. The first readings of convert.sp then came 150 ns short
+  (code 44 against 59). Fix: bt_seq_cosim gives pd, rst and hold inverted and the deck's bridge inverts
+  them back, so the operating point sees SLEEP.
+- **Sequencer flops not reset in simulation.** Verilator starts every flop at 0, and an asynchronous reset
+  acts only on an edge, so a rst_n held low from t = 0 reset nothing and pd read 0. Fix: pd, rst and hold
+  are kept inverted inside bt_seq, so that every flop resets to 0 and the all-zero state is SLEEP.
+- **Crossing taken at the wake-up glitch.** cross1u.sp measured the first rising edge of cmp, which came
+  while the comparator started (0.37 us). Fix: the edge is taken after the rst falling edge (td = trst).
+- **Bias started from the operating point.** ramp.sp and cross1u.sp held pd low from t = 0, while the bias
+  starts on a pd falling edge. Fix: pd falls at 0.1 us, as the sequencer drives it.
+- **Too short a window at 10 nA.** wakeup.sp ran 130 us, and at ss_cold the second reading at 10 nA did not
+  end in it, so the run gave no value (signoff run, 2026-12-22). Fix: 160 us.
+
+## Rows missed at first light
+- **mismatch: sigma/mean 1.62% against 1%** (cross1u, tt, 50 seeds; signoff run, 2026-12-22; sigma 9.6 ns
+  on a mean of 593 ns). Not yet worked on: corners and mismatch are the next issue's. The plan's mismatch
+  budget (OTA and comparator offset 2 mV each, Gm and delay spread, Ron spread) sums to about 0.85%; the
+  bias outputs' own spread (9.3% sigma, bias helper's tt_mm run) moves Gm and the comparator delay, which
+  the budget did not count.

@@ -35,6 +35,7 @@ rtl-test:
 
 demo: cosim
 	signoff sim $(CONFIG) demo --corner tt
+	grep '^demo:' build/signoff/baobab_tick.sim.demo/spec/demo/tt/run.log
 
 signoff: cosim
 	signoff run $(CONFIG)

@@ -1,8 +1,9 @@
 demo: conversion sweep through the whole circuit (make demo; no row: not run by signoff run)
 * bt_core on transistors and the sequencer through d_cosim. For each input current from 1 uA down
-* to 10 nA: rst_n edge, req high at 100 ns, the 600-cycle wake-up and one reading. Prints the
+* to 10 nA: rst_n released at 50 ns, req high at 100 ns, the 600-cycle wake-up and one reading. Prints the
 * current, the code, the ideal code floor(f_clk*Cf*(vref - vthr)/I) with Cf = 1 pF, and the
-* crossing time from the rst falling edge at the core port.
+* crossing time from the rst falling edge at the core port. (The 1e-6 in the ideal code keeps
+* floor() off a rounding error where f*Cf*dV/I is a whole number.)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bt_macro_cosim.spice
 .param vdd=1.8 vref=1.0 vthr=0.5
@@ -46,7 +47,7 @@ repeat 7
   meas tran tcmp when v(cmp)=$&vh rise=1 td=$&trst
   meas tran tval when v(valid)=0.5 rise=1
   let i_na = ival*1e9
-  let ideal = floor(1e8*1e-12*0.5/ival)
+  let ideal = floor(1e8*1e-12*0.5/ival + 1e-6)
   if trst > 0 & tcmp > trst & tval > tcmp
     let tq = tval + 2e-9
     meas tran cq find v(code) at=$&tq

@@ -59,6 +59,23 @@ a = 0.503 pC and b = 89 ns (OTA offset I/Gm, comparator delay, the start of inte
 reads 59 at tt rather than 50; the offset b is a constant that the endpoint correction of the
 specification's model removes.
 
+Conversion sweep through the whole circuit (bt_core on transistors, bt_seq through d_cosim), one
+reading after the wake-up at each current: `make demo`, tt, 2026-12-22. The ideal code is
+floor(f_clk * 1 pF * 0.5 V / I).
+
+| I (nA) | code | ideal code | t from the rst edge (ns) |
+|---|---|---|---|
+| 1000 | 59 | 50 | 593.0 |
+| 500 | 109 | 100 | 1092.4 |
+| 200 | 260 | 250 | 2604.0 |
+| 100 | 512 | 500 | 5124.0 |
+| 50 | 1016 | 1000 | 10161.4 |
+| 20 | 2526 | 2500 | 25268.7 |
+| 10 | 5043 | 5000 | 50440.0 |
+
+(The run printed ideal codes one lower at 500 nA and below, from a rounding error in floor() that
+benches/demo.sp now avoids; the table gives the exact values.)
+
 ## Set-up and commands
 
 On a fresh machine of this kind (ngspice 45 with XSPICE and vlnggen, Verilator, make and the kit in

@@ -5,8 +5,9 @@ wakeup: first code after the 600-cycle wake-up against the steady code (row wake
 * 1 uA. first = the first code, steady = the fourth; code_step = |first - steady| (the row).
 * Then the same at 10 nA (design review R1), two readings: code_step_10n = |first - second|.
 * Also printed: peak v(iin) and v(vint) over sleep and wake (R1), and v(iin) - v(vint) at the end
-* of WAKE and at the end of each RESET, just before rst falls (R2: settling against the state a
-* long reset reaches).
+* of WAKE and at the end of each RESET, just before rst falls (R2), with v(iin) - v(vref) there:
+* the charge of a residue on iin is taken from the next reading, so both must settle to the state
+* that a long reset reaches (the end of WAKE).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bt_macro_cosim.spice
 .param vdd=1.8 vref=1.0 vthr=0.5
@@ -43,9 +44,11 @@ repeat 4
     meas tran cq find v(code) at=$&tq
     meas tran dvr find v(iin) at=$&tb
     meas tran dvi find v(xm.xcore.vint) at=$&tb
+    meas tran dvf find v(vref) at=$&tb
     let codes[k] = cq
     let dv_mv = (dvr - dvi)*1e3
-    echo "reading $&n: code $&cq; v(iin) - v(vint) before rst falls: $&dv_mv mV"
+    let dref_uv = (dvr - dvf)*1e6
+    echo "reading $&n: code $&cq; before rst falls: v(iin) - v(vint) = $&dv_mv mV, v(iin) - v(vref) = $&dref_uv uV"
   else
     let ok = 0
   end

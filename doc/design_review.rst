@@ -29,4 +29,4 @@ Handled in rtl/bt_seq.sv: ``busy = 1`` in every state but SLEEP. A ``req`` pulse
 only while ``busy = 0``; otherwise ``req`` is sampled in the last RESET cycle only (high: the next
 reading back to back; low: SLEEP). A host that waits for ``busy`` to fall before it pulses ``req``
 loses no request. Shown by tests/cases/tb_code_law.sv: a pulse in cycle 5 of RESET starts no reading,
-the macro is in SLEEP 40 cycles after ``valid``, and req held high gives back-to-back readings.
+the macro is in SLEEP one RESET (80 cycles) after ``valid``, and req held high gives back-to-back readings.

@@ -30,7 +30,7 @@ draws almost nothing; it wakes in a fixed 600 clock cycles. Supply 1.62-1.98 V, 
 | bt_integrator | ip/bt_integrator.spice | NMOS-input folded-cascode OTA, 1 pF MIM, T reset switch (S1, S2, S3) on nfet_01v8_lvt |
 | bt_comparator | ip/bt_comparator.spice | non-saturating PMOS preamp, gain stage with a catch, trip stage, output inverters |
 | bt_core | ip/bt_core.spice | wiring of the three (benches .include it) |
-| bt_seq | rtl/bt_seq.sv | sequencer: SLEEP, WAKE (600 cycles, hold 300), INTEG, RESET (40 cycles); 2-flop synchroniser; gated 14-bit counter |
+| bt_seq | rtl/bt_seq.sv | sequencer: SLEEP, WAKE (600 cycles, hold 300), INTEG, RESET (80 cycles); 2-flop synchroniser; gated 14-bit counter |
 | bt_seq_cosim | rtl/bt_seq_cosim.sv | one input and one output vector around bt_seq, for ngspice's d_cosim with Verilator |
 
 ## Results

@@ -24,7 +24,7 @@ xm vdd 0 vref vthr iin clk rstn req pd rst hold cmp code valid ovf busy bt_macro
 
 .control
 set num_threads=1
-tran 1n 11.2u 0 1n
+tran 1n 14.5u 0 1n
 let vh = v(vdd)[0]/2
 let nread = 5
 let codes = vector(5)

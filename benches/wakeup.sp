@@ -23,11 +23,11 @@ iin  0 iin {iin_val}
 cs   iin vref 2p
 rs   iin vref 1G
 xm vdd 0 vref vthr iin clk rstn req pd rst hold cmp code valid ovf busy bt_macro_cosim
-.save v(vdd) v(rst) v(cmp) v(code) v(valid) v(iin) v(xm.xcore.vint)
+.save v(vdd) v(rst) v(cmp) v(code) v(valid) v(iin) v(vref) v(xm.xcore.vint)
 
 .control
 set num_threads=1
-tran 1n 30u 0 2n
+tran 1n 33u 0 2n
 let vh = v(vdd)[0]/2
 let codes = vector(4)
 let ok = 1

@@ -93,3 +93,16 @@ showed them (bench, corner). Newest at the end of each block's list.
   budget (OTA and comparator offset 2 mV each, Gm and delay spread, Ron spread) sums to about 0.85%; the
   bias outputs' own spread (9.3% sigma, bias helper's tt_mm run) moves Gm and the comparator delay, which
   the budget did not count.
+- **RESET too short for back-to-back readings.** With the plan's 40 cycles, the second and later readings
+  at 10 nA ran 12 counts long at tt (wakeup.sp through d_cosim: 5044 then 5056) and about 30 counts long
+  at ss_cold (a PWL version of the core bench), and the wakeup row read 66 then 67 at ss_cold, 1 uA.
+  Cause: rst shorts the 0.5 V left on Cf and kicks iin down by about 80 mV; the OTA slews, then settles with
+  a time constant of 76 ns (tt) to 87 ns (ss_cold), and after 400 ns v(iin) is still 0.6 mV (tt) to
+  1.4 mV (ss_cold) low. When rst falls, the charge that brings iin back, (2 pF + Cin) times the residue, is
+  taken from the signal, about 2.1 times the residue on vint. "6 time constants" of small-signal settling
+  did not count the kick. Fix: RST_CYC = 80 in rtl/bt_seq.sv (PWL core bench: 2 ns between the first and
+  second reading at 10 nA, tt and ss_cold; convert.sp, tt: five readings at 1 uA within 0.002 count). It
+  costs no current and 400 ns a reading. The plan's N_RST of 40 is changed here.
+- **The R2 settling figure looked at the wrong voltage.** v(iin) - v(vint) before rst falls shows only the
+  charge on Cf, which resets fast (+12.5 uV after WAKE, -9.2 uV after RESET, tt). Fix: wakeup.sp also
+  prints v(iin) - v(vref) there, against the level that WAKE reaches.

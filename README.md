@@ -73,9 +73,6 @@ floor(f_clk * 1 pF * 0.5 V / I).
 | 20 | 2526 | 2500 | 25268.7 |
 | 10 | 5043 | 5000 | 50440.0 |
 
-(The run printed ideal codes one lower at 500 nA and below, from a rounding error in floor() that
-benches/demo.sp now avoids; the table gives the exact values.)
-
 ## Set-up and commands
 
 On a fresh machine of this kind (ngspice 45 with XSPICE and vlnggen, Verilator, make and the kit in

@@ -35,7 +35,7 @@ draws almost nothing; it wakes in a fixed 600 clock cycles. Supply 1.62-1.98 V, 
 
 ## Results
 
-From `signoff run signoff/baobab_tick.toml`, 2026-12-22, on the schematic netlists (no block is drawn
+From `signoff run signoff/baobab_tick.toml` inside `bash .ci/run` on a clean clone, 2026-12-22, on the schematic netlists (no block is drawn
 yet), at the corners of the locked limits file: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap
 high), ff_hot (ff, 1.98 V, 70 C, res and cap low). Rows not met, and parts not built, stand in
 signoff/pending.
@@ -43,10 +43,10 @@ signoff/pending.
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | linearity (ramp.lin_err_pct) | <= 1 % | 0.31 | 0.68 | 0.03 | met on the schematic; stretch 0.3% missed at ss_cold |
-| supply_current (convert.ivdd_ua) | <= 12 uA, tt | 9.80 | | | met |
+| supply_current (convert.ivdd_ua) | <= 12 uA, tt | 9.57 | | | met |
 | powerdown_current (powerdown.ivdd_na) | <= 200 nA, ff_hot | | | 0.21 | met (stretch 50 nA met) |
 | leakage (leak.ileak_pa) | <= 100 pA, ff_hot | | | 2.38 | met (model-limited: no gate leakage or GIDL in the kit's models) |
-| wakeup (wakeup.code_step) | <= 1 count | 0 | 1 | 0 | met (codes 59, 66-67, 52 at 1 uA) |
+| wakeup (wakeup.code_step) | <= 1 count | 0 | 1 | 0 | met (first and steady codes 59/59, 66/67, 52/52 at 1 uA; 5044/5044, 5639/5640, 4492/4493 at 10 nA) |
 | mismatch (cross1u.t_cross_ns, sigma/mean, 50 seeds) | <= 0.01 | 0.0162 | | | missed: pending |
 | model_error, model_codes, model_agreement | | | | | the model is not built yet: pending |
 | cmp_residual (cmp_slope.resid_ns), project row | <= 2 ns | 1.68 | 1.48 | 1.46 | met |

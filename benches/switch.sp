@@ -15,11 +15,11 @@ VX   vx  0 {vref}
 VH   hi  0 {vdd}
 VL   lo  0 0
 
-* S1 + S2: m to VINT
-XA  vdd 0 vx  iina vx  hi lo hi lo bt_integrator
+* S1 + S2: m to VINT. IB is left to the block (no bias current): PD pulls it to VDD inside.
+XA  vdd 0 vx  iina vx  hi lo hi iba bt_integrator
 IFA 0 iina {itest}
 * S1 + S3: m to VREF
-XB  vdd 0 vx  iinb vintb hi hi hi lo bt_integrator
+XB  vdd 0 vx  iinb vintb hi hi hi ibb bt_integrator
 IFB 0 iinb {itest}
 
 .control

@@ -106,3 +106,15 @@ showed them (bench, corner). Newest at the end of each block's list.
 - **The R2 settling figure looked at the wrong voltage.** v(iin) - v(vint) before rst falls shows only the
   charge on Cf, which resets fast (+12.5 uV after WAKE, -9.2 uV after RESET, tt). Fix: wakeup.sp also
   prints v(iin) - v(vref) there, against the level that WAKE reaches.
+- **integ.sp: the 0.9 V slope measure caught the switch-opening dip** (the integrator's helper, tt). Fix:
+  `td=20n` on the slope measures.
+- **A false operating point in the integrator's AC deck** (a scratch deck, not committed): a 100 MOhm DC
+  feedback path gave VINT 0.045 V and IIN 91 V. Fix: a 1 kH inductor as the DC path.
+- **switch.sp tied the block's IB pin to 0 V.** With PD high the block's own PD device pulls IB to VDD, so
+  the bench fought it (the PMOS mirrors fully on, current from VDD into the 0 V source). The switch figures
+  did not move (1.7626 kOhm at tt, 15.476 kOhm at ss_cold, before and after), but the bench did not hold
+  the block as it is held in power-down. Fix: IB left to the block.
+- **The planted code-latency patch stopped applying** after RST_CYC changed on a line of its context, and
+  the faults check gave ERROR (signoff run, 2026-12-22). Fix: the patch made again against the sequencer.
+- **demo.sp printed ideal codes one low** at 500 nA and below: floor() of a whole number computed in
+  floating point. Fix: floor(x + 1e-6).

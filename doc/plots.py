@@ -7,7 +7,8 @@ Usage (after `make test`, or `signoff run signoff/baobab_tick.toml`):
 
 RUN_DIR defaults to build/signoff/baobab_tick (the run's folder). It reads
 spec/cmp_slope/CORNER/run.log (d_<slope>_ns lines) and spec/sweep/tt/run.log ("sweep:" lines) and
-writes doc/delay_vs_slope.png and doc/code_vs_current.png (generated: commit them with this script).
+writes doc/delay_vs_slope.png and doc/code_vs_current.png; from doc/model_sweep.csv (make
+sweep-model) it draws doc/inl_dnl.png (generated: commit them with this script).
 A missing log or line stops the script with an error; nothing is drawn from a partial run.
 """
 import os
@@ -72,10 +73,39 @@ def code_vs_current(run):
     fig.savefig(os.path.join(HERE, "code_vs_current.png"))
 
 
+def inl_dnl():
+    """The model's error, INL and DNL against I at each corner, from doc/model_sweep.csv."""
+    runs = {}
+    lines = [l for l in read(os.path.join(HERE, "model_sweep.csv")).splitlines() if not l.startswith("#")]
+    cols = lines[0].split(",")
+    for line in lines[1:]:
+        cells = dict(zip(cols, line.split(",")))
+        runs.setdefault(cells["run"], []).append(cells)
+    if not runs or any(len(r) < 100 for r in runs.values()):
+        sys.exit("plots.py: doc/model_sweep.csv holds %d runs, some short" % len(runs))
+    fig, axes = plt.subplots(3, 1, figsize=(5, 6), dpi=100, sharex=True)
+    for label, rows in runs.items():
+        i_na = [float(r["i_na"]) for r in rows]
+        axes[0].semilogx(i_na, [float(r["err_pct"]) for r in rows], label=label)
+        axes[1].semilogx(i_na, [float(r["inl_lsb"]) for r in rows], lw=0.8, label=label)
+        axes[2].semilogx(i_na[1:], [float(r["dnl_lsb"]) for r in rows[1:]], lw=0.8, label=label)
+    axes[0].set_ylabel("t error after\nendpoint corr. (%)")
+    axes[1].set_ylabel("INL (LSB)")
+    axes[2].set_ylabel("DNL (LSB)")
+    axes[2].set_xlabel("input current (nA)")
+    axes[0].set_title("error model, drawn blocks extracted (make sweep-model)")
+    for ax in axes:
+        ax.grid(True, which="both", alpha=0.3)
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(HERE, "inl_dnl.png"))
+
+
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "baobab_tick")
     delay_vs_slope(run)
     code_vs_current(run)
+    inl_dnl()
 
 
 if __name__ == "__main__":

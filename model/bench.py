@@ -18,7 +18,9 @@ the bench prints, as "name = value":
   code_err_counts  worst |code - f_clk*t| over the grid, code = floor(f_clk*t) (model.fit.code_law)
   inl_lsb, dnl_lsb worst INL and DNL by the endpoint method, code against 1/I (model.fit.inl_dnl)
   agree_pct        |t_model - t_transistor| / t_transistor at 300 nA, in percent
-and the parameters (cf_eff_pf, vreset_v, vreset_rst_v, dv_start_mv, t0_ns, vos_mv, swing_v,
+It writes the sweep, one row per grid current, to model_sweep.csv in the run's folder
+(model/table.py: `make sweep-model` gathers the corners' tables for the datasheet),
+and prints the parameters (cf_eff_pf, vreset_v, vreset_rst_v, dv_start_mv, t0_ns, vos_mv, swing_v,
 ileak_pa, d_*_ns) and
 the jitter estimate (jitter_10n_ns, jitter_1u_ns: noise at the comparator's input over the slope;
 an estimate, not a transient noise run). Exits non-zero when a simulation or a measurement fails.
@@ -31,7 +33,7 @@ import sys
 import time
 from pathlib import Path
 
-from model import fit, predict
+from model import fit, predict, table
 from model.crossing import crossing_time
 from model.raw import read_raw
 
@@ -166,6 +168,14 @@ def integrator(run, vref, vthr, vtrip, i_leak):
     return vreset_eff, cf_eff, t0, (vreset["a"] + vreset["b"]) / 2
 
 
+def run_label():
+    """'CORNER T C': the corner and temperature that signoff gives the run (SIGNOFF_CORNER, _TEMP)."""
+    corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
+    if not corner or not temp:
+        raise BenchError("SIGNOFF_CORNER or SIGNOFF_TEMP is not set: not a signoff run")
+    return f"{corner} {temp} C"
+
+
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vref = float(os.environ.get("SIGNOFF_VREF", 1.0))
@@ -196,7 +206,9 @@ def main():
     a, b = fit.endpoint_line(currents[0], times[0], currents[-1], times[-1])
     err = fit.err_pct(currents, times, a, b)
     codes = [fit.code_law(tk, F_CLK) for tk in times]
-    _, _, inl, dnl = fit.inl_dnl(currents, codes)
+    inls, dnls, inl, dnl = fit.inl_dnl(currents, codes)
+    table.write_sweep(run / "model_sweep.csv", run_label(),
+                      table.sweep_rows(currents, times, a, b, codes, inls, dnls, F_CLK))
 
     # the transistors at 300 nA
     r = read_raw(run / "model_core.raw")

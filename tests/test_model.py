@@ -19,6 +19,8 @@ from model.raw import RawError, read_raw                                  # noqa
 from model.crossing import crossing_time                                  # noqa: E402
 from model.fit import (code_err_counts, code_law, endpoint_line, err_pct,  # noqa: E402
                        inl_dnl, worst)
+from model.table import TableError, read_sweep, sweep_rows, write_sweep   # noqa: E402
+from model.table import main as table_main                                # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 CF, DV, T0 = 1e-12, 0.5, 20e-9          # the conversion's numbers: 1 pF, 0.5 V swing, 20 ns of delay
@@ -333,3 +335,60 @@ def test_worst_ties():
         worst([])
     with pytest.raises(ValueError):
         worst([1.0, float("nan")])
+
+
+# ---------------------------------------------------------------- the sweep table (model/table.py)
+
+def table_case():
+    """A three-current sweep with a known bow: rows as model/bench.py makes them."""
+    currents = [10e-9, 100e-9, 1e-6]
+    times = [A / 10e-9 + T0, (A / 100e-9 + T0) * 1.01, A / 1e-6 + T0]
+    a, b = endpoint_line(currents[0], times[0], currents[-1], times[-1])
+    codes = [code_law(t) for t in times]
+    inl, dnl, _, _ = inl_dnl(currents, codes)
+    return sweep_rows(currents, times, a, b, codes, inl, dnl, 100e6)
+
+
+def test_sweep_rows_known():
+    # Catches: the error against t instead of the line, a unit slip (ns for us, pA for nA), the
+    # DNL shifted by one row (the first row must have none), the code of another row.
+    rows = table_case()
+    assert [r["i_na"] for r in rows] == pytest.approx([10, 100, 1000])
+    assert [r["err_pct"] for r in rows] == pytest.approx([0, 1.0, 0], abs=1e-9)
+    assert rows[1]["t_us"] == pytest.approx((5.0 + 0.02) * 1.01, rel=1e-12)
+    assert [r["code"] for r in rows] == [5002, 507, 52]
+    assert rows[0]["dnl_lsb"] is None and rows[1]["dnl_lsb"] is not None
+
+
+def test_sweep_round_trip_and_bad_lines(tmp_path):
+    # Catches: a writer and reader that disagree on columns or the first row's empty DNL, and a
+    # garbled or cut line read as a number or skipped (the datasheet table would lose a row).
+    rows = table_case()
+    path = tmp_path / "model_sweep.csv"
+    write_sweep(path, "tt 27 C", rows)
+    label, back = read_sweep(path)
+    assert label == "tt 27 C" and [r["code"] for r in back] == [5002, 507, 52]
+    assert back[1]["err_pct"] == pytest.approx(1.0, rel=1e-5)
+    text = path.read_text().splitlines()
+
+    def last_err(value):                  # the last row with its err_pct cell replaced
+        cells = text[-1].split(",")
+        cells[3] = value
+        return text[:-1] + [",".join(cells)]
+
+    for bad, says in ((text[:-1] + [text[-1] + ",7"], "9 cells"), (text[:-1], "2 rows"),
+                      (last_err("0.0x1"), "bad number"), (last_err("nan"), "not finite"),
+                      ([l for l in text if not l.startswith("# run:")], "no '# run:'")):
+        path.write_text("\n".join(bad) + "\n")
+        with pytest.raises(TableError, match=says):
+            read_sweep(path)
+
+
+def test_table_main_writes_nothing_on_a_missing_run(tmp_path):
+    # Catches: a gathered table that silently leaves out a corner whose run wrote no table.
+    (tmp_path / "runs" / "tt").mkdir(parents=True)
+    (tmp_path / "runs" / "ss_cold").mkdir()
+    write_sweep(tmp_path / "runs" / "tt" / "model_sweep.csv", "tt 27 C", table_case())
+    with pytest.raises(TableError, match="ss_cold"):
+        table_main(["table", str(tmp_path / "runs"), str(tmp_path / "out")])
+    assert not list(tmp_path.glob("out*"))

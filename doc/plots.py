@@ -93,7 +93,7 @@ def inl_dnl():
     axes[1].set_ylabel("INL (LSB)")
     axes[2].set_ylabel("DNL (LSB)")
     axes[2].set_xlabel("input current (nA)")
-    axes[0].set_title("error model, drawn blocks extracted (make sweep-model)")
+    axes[0].set_title("error model, blocks extracted (make sweep-model)", fontsize=10)
     for ax in axes:
         ax.grid(True, which="both", alpha=0.3)
     axes[0].legend(fontsize=7)

@@ -392,3 +392,19 @@ def test_table_main_writes_nothing_on_a_missing_run(tmp_path):
     with pytest.raises(TableError, match="ss_cold"):
         table_main(["table", str(tmp_path / "runs"), str(tmp_path / "out")])
     assert not list(tmp_path.glob("out*"))
+
+
+def test_table_main_same_run_once(tmp_path):
+    # Catches: a corner run twice at one temperature (ff_hot and ff_hot at 70 C) listed twice, and
+    # two different tables under one name merged silently.
+    for name in ("ff_hot", "ff_hot_temp_70"):
+        (tmp_path / "runs" / name).mkdir(parents=True)
+        write_sweep(tmp_path / "runs" / name / "model_sweep.csv", "ff_hot 70 C", table_case())
+    table_main(["table", str(tmp_path / "runs"), str(tmp_path / "out")])
+    text = (tmp_path / "out.csv").read_text().splitlines()
+    assert len([l for l in text if l.startswith("ff_hot 70 C,")]) == 3
+    rows = table_case()
+    rows[1]["code"] += 1
+    write_sweep(tmp_path / "runs" / "ff_hot" / "model_sweep.csv", "ff_hot 70 C", rows)
+    with pytest.raises(TableError, match="different tables"):
+        table_main(["table", str(tmp_path / "runs"), str(tmp_path / "out2")])

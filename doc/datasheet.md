@@ -93,9 +93,36 @@ Codes through the whole circuit (`make sweep`, tt, one reading after the wake-up
 
 (doc/plots.py from the logs of `bash .ci/run` on a clean clone, 2026-12-23, sweep at tt.)
 
-Crossing-time error after the endpoint correction over 10 nA to 1 uA (model, 100 points a decade,
-quantization excluded): 0.36-0.40% worst over the corners and 70 C. The model bench prints INL and DNL
-by the endpoint method (code against 1/I) as inl_lsb and dnl_lsb (see the run's log).
+## Error, INL and DNL over the range (model)
+
+The error model (model/, bench model) builds t(I) from block simulations of the drawn blocks,
+extracted, at each corner: the integrator in place at 1 uA and 100 nA (effective Cf, start level
+and lag), the comparator's offset and its delay at nine slopes from 0.008 to 1.25 V/us, the
+integrator node's leakage with the switch open; it is judged against one transistor reading of the
+whole core at 300 nA (model_agreement, 0.036-0.139%). Over 10 nA to 1 uA, 100 points a decade
+(`make sweep-model`, 2026-12-23; full table doc/model_sweep.csv, the datasheet's currents in
+doc/model_sweep.md):
+
+| run | worst t error after endpoint correction (%) | worst INL (LSB) | worst DNL (LSB) | a (pC) | b (ns) |
+|---|---|---|---|---|---|
+| tt 27 C | +0.361 | +2.25 | +0.595 | 0.5262 | 98.9 |
+| tt 70 C | +0.373 | +1.94 | +0.557 | 0.5266 | 105.8 |
+| ss_cold 0 C | +0.379 | +2.28 | -0.456 | 0.5852 | 109.0 |
+| ss_cold 70 C | +0.404 | +2.67 | +0.466 | 0.5857 | 122.9 |
+| ff_hot 70 C | +0.376 | +2.21 | +0.819 | 0.4721 | 87.1 |
+
+The error excludes quantization; INL and DNL are of the code (floor(f_clk t)) against 1/I by the
+endpoint method, in counts, and so carry up to one count of quantization. DNL is taken between
+neighbouring points of the grid as a fraction of the line's step there (1.2 counts at 1 uA, 115 at
+10 nA), which is why it grows towards 1 uA. The error is a bow of up to 0.40% at 200-500 nA (INL
+about 2 counts at 50 nA): the comparator's delay does not follow c0 + c1/S exactly (its residual,
+see below). Before the endpoint correction the code's gain error is that of a against 0.5 pC
+(-5.6% to +17.1%) and its offset b * f_clk (8.7-12.3 counts); after it, both are zero by
+construction at 10 nA and 1 uA and the bow remains.
+
+![error, INL and DNL against current](inl_dnl.png)
+
+(doc/plots.py from doc/model_sweep.csv, `make sweep-model`, 2026-12-23.)
 
 ## Comparator delay against slope
 

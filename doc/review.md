@@ -35,10 +35,12 @@ per-corner logs are in build/signoff/baobab_tick/spec/BENCH/CORNER/run.log.
 | Comparator drawn | layout/bt_comparator.tcl; `signoff run signoff/bt_comparator.toml` | DRC, LVS and extraction pass; row cmp_residual_drawn missed (3.46 / 3.39 / 3.73 ns against 2); 79.5 x 109 um (8,656 um2) | drawn; residual pending |
 | R10 a req right after rst_n is lost | tests/cases/tb_seq.sv (benches/seq.sh, bench seq, row logic_bench): with the clock stopped across the release, a req pulse on the first or second edge gives no reading, one on the third edge gives one; the host rule is in the README; tests/cases/tb_reset.sv (Icarus, row logic_reset) | failures = 0, unknown_after_reset = 0 (signoff run, 2026-12-23); the planted code-latency bug gives failures = 45 | handled by the host rule (two clock edges first) |
 | Sequencer flow | flow/run.sh (bench flow): rtl/bt_seq.sv through the kit's stock OpenROAD flow on sky130hd, CORNERS = slow fast (ss_100C_1v60, ff_n40C_1v95), 5% derate, 100 MHz, cmp asynchronous (2 ns max delay into the synchroniser, no hold check) | route_violations 0 (router DRC and antenna), setup slack 1.401 ns, hold slack 0.114 ns, 3,050 um2 of standard cells (309 cells) in an 83.68 x 83.68 um die, about 100 s (flow helper's runs, 2026-12-23) | met; KLayout DRC and LVS of its GDS not run; one nominal extraction for both corners |
-| Model product code (issue 7, section 2) | tests/test_model.py (pytest, make test): synthetic ramps with known crossings and INL, unequal worst cases in both orders, real ngspice raw files (binary, ascii, two plots), 12 truncated or garbled copies (tests/cases/model/make_cases.py) | 34 passed (2026-12-23); 36 of 36 planted mistakes in a scratch copy of model/ (swapped edge, flipped sign, factor of 2, round for floor, INL against I, big-endian reads, a reader that writes) each failed a test | the model bench that uses it is not landed yet |
+| Model product code (issue 7, section 2) | tests/test_model.py (pytest, make test): synthetic ramps with known crossings and INL, unequal worst cases in both orders, real ngspice raw files (binary, ascii, two plots), 12 truncated or garbled copies (tests/cases/model/make_cases.py) | 34 passed (2026-12-23); 36 of 36 planted mistakes in a scratch copy of model/ (swapped edge, flipped sign, factor of 2, round for floor, INL against I, big-endian reads, a reader that writes) each failed a test; model/table.py (the sweep table) added later with 4 tests of its own: 38 passed (2026-12-23), not mutation-tested | handled |
 | Second review, case 1: the sequencer's clock in SLEEP | benches/seq_sleep.sh (row sequencer_sleep_current, ff_hot, 50 nA): the flow's routed netlist, taps and fillers included, on the kit's transistor netlists, rst_n low, clk, req, cmp at 0 | 17.44 nA at ff_hot, 3.53 nA at tt (signoff sim, 2026-12-23); 52 dfrtp_1 carry 6.7 nA of it | handled; the sequencer sets the macro's off current |
-| Model (issue 7, section 1) | model/bench.py (bench model): comparator, integrator in place, leakage, noise and one core reading at 300 nA through signoff's header and netlist (drawn blocks extracted); model/predict.py | err_pct 0.373 / 0.404 / 0.376% at 70 C, agree_pct 0.097 / 0.139 / 0.036% (tt / ss_cold / ff_hot), code_err_counts <= 0.9997; jitter at 10 nA estimated 15-19 ns rms (`signoff sim` with the bench, model helper's runs, 2026-12-23) | met; agreement is partly by construction (the integrator's terms are fitted at 1 uA and 100 nA on the same core); model_codes checks the code law over the grid only; no planted fault aimed at the model yet |
+| Model (issue 7, section 1) | model/bench.py (bench model): comparator, integrator in place, leakage, noise and one core reading at 300 nA through signoff's header and netlist (drawn blocks extracted); model/predict.py | err_pct 0.373 / 0.404 / 0.376% at 70 C, agree_pct 0.097 / 0.139 / 0.036% (tt / ss_cold / ff_hot), code_err_counts <= 0.9997; jitter at 10 nA estimated 15-19 ns rms (`signoff sim` with the bench, model helper's runs, 2026-12-23) | met; agreement is partly by construction (the integrator's terms are fitted at 1 uA and 100 nA on the same core); model_codes checks the code law over the grid only; the planted fault cmp_bias_on_ota_line (below) is aimed at model_agreement |
 | Planted faults | tests/faults/ota_inputs_swapped.patch (pair swapped in netlist and drawing alike; row stability), tests/faults/layout_pair_unit_miswired.patch (LVS of bt_integrator.toml), tests/faults/code_latency_off_by_one.patch (make rtl-test) | each caught (signoff faults check, 2026-12-23) | handled |
+| Model sweep and INL/DNL (issue 7, sections 1 and 4) | `make sweep-model`: bench model at tt, ss_cold, ff_hot and at 70 C, model/table.py gathers doc/model_sweep.csv and doc/model_sweep.md, doc/plots.py draws doc/inl_dnl.png | worst error 0.361-0.404%, INL 1.94-2.67 LSB, DNL 0.456-0.819 LSB over the five runs (2026-12-23) | handled; the table is a record, made outside CI |
+| Fault aimed at the model (issue 7, section 2) | tests/faults/cmp_bias_on_ota_line.patch: the comparator's bias pin on the integrator's bias line in bt_core; [[fault]] fails = "spec:model_agreement" | agree_pct 2.24% at tt against 1% (signoff sim ... model --corner tt on a patched copy, 2026-12-23) | caught in that run; the signoff faults check runs it in CI |
 
 Noted in the review, not faults:
 - The kit's models have no gate leakage and no GIDL: leak.ileak_pa (2.38 pA at ff_hot) is junction and

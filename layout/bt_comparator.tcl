@@ -8,16 +8,19 @@
 #
 # Floorplan, bottom to top (rows of generator cells abutted on their guard rings, one routing
 # channel between each two rows; the rows are right-aligned):
-#   PT2, PT1  pfet W=1 L=4 units: preamp tail (6), bias diode, OTA tail (4), trip source, VC stack
+#   PT2, PT1  pfet W=1 L=4 units: preamp tail (5), bias diode, OTA tail (1), VC stack, trip
+#             source; at the right the second-stage tail, one pfet of ten fingers W=4 L=1
 #   N         nfets: PD pull-downs, inverters, trip device and replicas, catch, mirror (X, D2 side
 #             at the right)
-#   PS        pfets: PD pull-ups, inverters, OTA pair XM2A/XM2B (at the right)
+#   PS        pfets: PD pull-ups, inverters
 #   PA, PB    input pair, 4 + 4 units of two fingers round a shared drain, common centroid
-#             (ABBA over BAAB) with a dummy at each end
+#             (ABBA over BAAB) with a dummy at each end; PA ends with the OTA pair XM2A/XM2B and
+#             the second-stage pair XM8A/XM8B
 # Right of the rows: local met2 straps for the signal nets that live in two or three channels
-# (X, D2, Y, Z, Z2, AP, AN), short so that the high-impedance nodes carry little wire; then the
-# two load resistors, 8 + 8 strips of res_high_po 0.35 x 86.6 um in one guard ring, both ends of
-# each resistor at the top, next to the AP and AN tracks of the top channel.
+# (X, D2, Y, Z, Z2, OUT, NA, NP, T4, T4S), short so that the high-impedance nodes carry little
+# wire; then the resistors, 8 + 8 (preamp loads), 8 + 8 (second-stage loads) and 2 (second-stage
+# tail degeneration) strips of res_high_po 0.35 x 86.6 um in one guard ring, both ends of each
+# resistor at the top, next to the AP, AN, NA, NP and T4S tracks of the top channel.
 #
 # Wiring: each row has a source/drain side and a gate side. Every source/drain strip gets a met2
 # stub to the channel on its row's source/drain side, every gate a met2 stub to the channel on the
@@ -61,12 +64,13 @@ array set MODEL {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
 set U {1 4 1}            ;# tail unit W=1 L=4
 set rows {}
 set pt2 {}
-foreach s {A B C D E F} {lappend pt2 "XMT1$s p $U T1 IB VDD"}
+foreach s {A B C D E} {lappend pt2 "XMT1$s p $U T1 IB VDD"}
 lappend pt2 "XMB p $U IB IB VDD"
 lappend rows [list PT2 down $pt2]
 set pt1 {}
-foreach s {A B C D} {lappend pt1 "XMT2$s p $U T2 IB VDD"}
+foreach s {A} {lappend pt1 "XMT2$s p $U T2 IB VDD"}
 lappend pt1 "XMBE p $U VBD IB VDD" "XMBD p $U VBC IB VBD" "XMBC p $U VC IB VBC" "XMT3 p $U Y IB VDD"
+lappend pt1 "XMT4A p 4 1 10 T4S IB T4"
 lappend rows [list PT1 up $pt1]
 lappend rows {N down {
   {XMPDN n 0.42 1 1 PDB PD VSS} {XM4R nv 1 0.5 1 VR VR VSS} {XMCR nv 1 0.5 1 VC VC VR}
@@ -79,22 +83,27 @@ lappend rows {PS up {
 set P2 {5 2 2}           ;# pair unit: two fingers W=5 L=2 round the drain
 set A "pl $P2 T1 INP AP"; set B "pl $P2 T1 INN AN"; set D "pl $P2 VDD VDD VDD"
 set GI {GAP 1.6}          ;# INN's strap runs up the middle of the pair, between the B units
-# XM2A/XM2B stand flipped (F) at the end of row PA: gates up into the pair's drain channel, so
-# that AP and AN are one track each, from the pair past the OTA's gates to the resistors
+# The OTA pair XM2A/XM2B and the second stage XM8A/XM8B (two fingers round the drain) stand
+# flipped (F) at the end of row PA, gates up into the pair's drain channel: AP and AN are one track
+# each, from the pair past XM8's gates to the resistors, and NA and NP run in the same channel from
+# XM2's gates to theirs; drains and sources (D2, X, T2, NA, NP, T4) go down. The second stage's
+# tail sits at the end of PT1.
 lappend rows [list PA up   [list "XDA1 $D" "XM1P0 $A" "XM1N0 $B" $GI "XM1N1 $B" "XM1P1 $A" "XDA2 $D" \
-  "XM2A pl 6 0.5 1 D2 AN T2 F" "XM2B pl 6 0.5 1 X AP T2 F"]]
+  "XM2A pl 3 1 1 D2 NA T2 F" "XM2B pl 3 1 1 X NP T2 F" "XM8A pl 4 1 2 T4 AP NA F" \
+  "XM8B pl 4 1 2 T4 AN NP F"]]
 lappend rows [list PB down [list "XDB1 $D" "XM1P2 $A" "XM1N2 $B" $GI "XM1N3 $B" "XM1P3 $A" "XDB2 $D"]]
 
 # channel c lies below row c; explicit track orders (bottom to top, "-": an empty slot). A net
 # that swings is kept off the tracks next to the nets it drives or is driven by (gate and drain of
-# one device: X/AP, X/Y, Y/Z, Z/Z2, Z2/OUT, AP/AN, AN/INN): quiet nets or empty slots between
-# them. Extracted, the first order (nets from below, both, from above) put 10 fF between AP and
-# AN, 5 fF between Y and Z, 24 fF on INN.
+# one device: X/NP, D2/NA, NA/AP, NP/AN, X/Y, Y/Z, Z/Z2, Z2/OUT, AP/AN, AN/INN): quiet nets,
+# empty slots or a net that moves the same way (X beside NA, D2 beside NP, AP beside NP, AN beside
+# NA) between them. Extracted, the first order (nets from below, both, from above) put 10 fF
+# between AP and AN, 5 fF between Y and Z, 24 fF on INN.
 array set ORDER {
-  2 {T2 VBD VBC VDD Y VC Z VSS Z2 PDB OUT VR D2 - X}
+  2 {T4S T4 T2 VBD VBC VDD Y VC Z VSS Z2 PDB OUT VR D2 - X}
   3 {X VR D2 VC PD Y PDB Z - Z2}
-  4 {Y IB Z PDB Z2 - OUT VDD INP - INN - T2 D2 - X}
-  5 {- AP - T1 - AN - VDD VSS}
+  4 {Y IB Z PDB Z2 - OUT VDD INP - INN - T4 NP D2 - T2 NA X}
+  5 {NP AP - T1 - AN NA VDD VSS T4S}
   6 {INP VDD INN}
 }
 # gate stubs offset from the gate centre where two rows share a channel from both sides
@@ -102,11 +111,14 @@ array set GOFF {}
 # spines (left of the rows, left to right) and straps (right of the rows, left to right; "-" an
 # empty slot): the signal nets stay short, on the side of the pair and the resistors
 set SPINES {VDD VSS PD PDB IB T1 T2 VC VR}
-set STRAPS {Y - Z - Z2 - OUT - X - D2 - INP}
+set STRAPS {Y - Z - Z2 - OUT - X - D2 - INP - NA - NP - T4 - T4S}
 set MIDSTRAP INN         ;# strap in the pair's middle gap
 set PORTS  {VDD VSS INP INN OUT PD IB}
-set NSTRIP 8             ;# resistor strips a side
+set NSTRIP 8            ;# preamp load strips a side (even: both ends at the top)
+set NQ 8                 ;# second-stage load strips a side (even)
+set NS 2                 ;# second-stage tail degeneration strips (even)
 set RL 86.6              ;# strip length
+set NRES [expr {2*$NSTRIP + 2*$NQ + $NS}]
 
 # ---------------------------------------------------------------- generate the device cells
 load bt_comparator
@@ -133,7 +145,7 @@ foreach row $rows {
         if {[lindex $d 0] ne "GAP"} {devcell {*}[lrange $d 1 4] [ddir $d [lindex $row 1]]}
     }
 }
-set RES [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $RL nx [expr {2*$NSTRIP}]]
+set RES [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $RL nx $NRES]
 writeall force {*}[lmap {k v} [array get CELL] {set v}] $RES
 
 # A cell's box (FIXED_BBOX) and its met1 terminals, read back from the .mag just written:
@@ -189,7 +201,7 @@ foreach row $rows {
 }
 # the resistors' ends come up into channel RC, between the two pair rows
 set RC [expr {$nrows - 1}]
-foreach n {AP AN VSS} {addnet LO($RC) $n}
+foreach n {AP AN VSS NA NP VDD T4S} {addnet LO($RC) $n}
 for {set c 0} {$c <= $nrows} {incr c} {
     if {[info exists ORDER($c)]} {
         set TR($c) $ORDER($c)
@@ -396,9 +408,12 @@ foreach row $rows {
 }
 
 # ---------------------------------------------------------------- load resistors
-# One generator cell of 16 strips; strips 0-7 are RLA (AP at the top of strip 7, VSS at the top
-# of strip 0), strips 8-15 RLB (AN at the top of strip 8, VSS at the top of strip 15); met1
-# jumpers join neighbours at alternate ends. Its top sits just under the top channel.
+# One generator cell of all the strips, left to right: RLA (AP at the top of strip 7, VSS at
+# the top of strip 0), RLB (AN at the top of strip 8, VSS at the top of strip 15), then the
+# second stage's RQA (VSS at the top of its first strip, NA at its last) and RQP (NP first, VSS
+# last) side by side, so that NA and NP face each other in the middle, and the tail's RS (VDD,
+# then T4S). Each chain has an even count: both its ends at the top; met1 jumpers join
+# neighbours at alternate ends, the first at the bottom. Its top sits just under channel RC.
 set RG [geom $RES]
 lassign [dict get $RG bb] rx1 ry1 rx2 ry2
 set rcx [expr {$XSTN + 1.4 - $rx1}]
@@ -413,28 +428,36 @@ foreach s [dict get $RG sd] {
     if {$y1 > 0} {lappend tops $p} else {lappend bots $p}
 }
 set tops [lsort -real -index 0 $tops]; set bots [lsort -real -index 0 $bots]
-if {[llength $tops] != 2*$NSTRIP || [llength $bots] != 2*$NSTRIP} {error "resistor: [llength $tops] top and [llength $bots] bottom pads"}
+if {[llength $tops] != $NRES || [llength $bots] != $NRES} {error "resistor: [llength $tops] top and [llength $bots] bottom pads"}
 proc jumper {a b top} {
     # met1 across the outer 0.3 um of two neighbouring end pads
     lassign $a xa ya1 ya2; lassign $b xb yb1 yb2
     if {$top} {rect metal1 $xa [expr {$ya2 - 0.3}] $xb $ya2} else {rect metal1 $xa $ya1 $xb [expr {$ya1 + 0.3}]}
 }
-for {set i 0} {$i < $NSTRIP - 1} {incr i} {
-    # A: 7-6 bottom, 6-5 top, ...; B mirrored: 8-9 bottom, 9-10 top, ...
-    set top [expr {$i % 2}]
-    set ia [expr {$NSTRIP - 1 - $i}]
-    jumper [lindex [expr {$top ? $tops : $bots}] $ia] [lindex [expr {$top ? $tops : $bots}] [expr {$ia - 1}]] $top
-    set ib [expr {$NSTRIP + $i}]
-    jumper [lindex [expr {$top ? $tops : $bots}] $ib] [lindex [expr {$top ? $tops : $bots}] [expr {$ib + 1}]] $top
+proc seq {a n} {set l {}; for {set i 0} {$i < $n} {incr i} {lappend l [expr {$a + $i}]}; return $l}
+set q0 [expr {2*$NSTRIP}]; set s0 [expr {$q0 + 2*$NQ}]
+# chains: {net at the first strip's top, strips in order, net at the last strip's top}
+set CHAINS [list [list AP [lreverse [seq 0 $NSTRIP]] VSS] [list AN [seq $NSTRIP $NSTRIP] VSS] \
+                 [list VSS [seq $q0 $NQ] NA] [list NP [seq [expr {$q0 + $NQ}] $NQ] VSS] \
+                 [list VDD [seq $s0 $NS] T4S]]
+set VSSK {}
+foreach ch $CHAINS {
+    lassign $ch na ks nb
+    for {set i 0} {$i < [llength $ks] - 1} {incr i} {
+        set top [expr {$i % 2}]
+        set pads [expr {$top ? $tops : $bots}]
+        jumper [lindex $pads [lindex $ks $i]] [lindex $pads [lindex $ks [expr {$i + 1}]]] $top
+    }
+    foreach {net k} [list $na [lindex $ks 0] $nb [lindex $ks end]] {
+        lassign [lindex $tops $k] x y1 y2
+        stub $net $x [expr {$y2 - 0.2}] $RC
+        if {$net eq "VSS"} {lappend VSSK $k}
+    }
 }
-foreach {net k} [list AP [expr {$NSTRIP - 1}] AN $NSTRIP VSS 0 VSS [expr {2*$NSTRIP - 1}]] {
-    lassign [lindex $tops $k] x y1 y2
-    stub $net $x [expr {$y2 - 0.2}] $RC
-}
-# the guard ring (p-tap, li) to VSS: mcons on its top edge over the two VSS strips, met1 down to
+# the guard ring (p-tap, li) to VSS: mcons on its top edge over the VSS strips, met1 down to
 # their pads
 set ringy [expr {$rcy + $ry2 - 0.17}]
-foreach k [list 0 [expr {2*$NSTRIP - 1}]] {
+foreach k $VSSK {
     lassign [lindex $tops $k] x y1 y2
     cbox $x $ringy 0.085 0.085
     sky130::mcon_draw horz

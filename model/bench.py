@@ -3,10 +3,11 @@
 Run by signoff as `python3 -m model.bench` in the project's root, once for each corner (and each
 temperature that a row asks for), with SIGNOFF_DIR, SIGNOFF_HEADER (models, corner, .temp, vdd,
 vref, vthr) and SIGNOFF_NETLIST (bt_bias, bt_integrator, bt_comparator; the drawn ones extracted).
-The decks in benches/model/ run there with ngspice -b, one thread each, one at a time, and write
+The decks in benches/model/ run there with ngspice -b, one thread each, two at a time, and write
 binary raw files, read by model.raw.read_raw:
   cmp.sp    comparator (with bt_bias): delay against slope 0.008-1.25 V/us, offset, input noise
-  integ.sp  integrator in place (bt_core, as benches/ramp.sp drives it) at 1 uA and 100 nA:
+  integ_a.sp, integ_b.sp  integrator in place (bt_core, as benches/ramp.sp drives it) at 1 uA
+            and at 100 nA:
             Cf_eff (100 nA slope), the effective start level and the start lag t0
   leak.sp   integrator-node leakage with the reset switch open, vint 0.4-1.0 V
   noise.sp  integrator output noise in reset (the level the opening switch freezes)
@@ -41,7 +42,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 F_CLK = 100e6
 I_LO, I_HI, I_AGREE = 10e-9, 1e-6, 300e-9
-I_INTEG = {"a": 1e-6, "b": 100e-9}              # integ.sp's two instances
+I_INTEG = {"a": 1e-6, "b": 100e-9}              # integ_a.sp, integ_b.sp: one instance each
 SLOPES = [("0p008", 0.008e6), ("0p01", 0.01e6), ("0p02", 0.02e6), ("0p05", 0.05e6),
           ("0p1", 0.1e6), ("0p2", 0.2e6), ("0p5", 0.5e6), ("1", 1e6), ("1p25", 1.25e6)]
 T_RAMP0 = 3e-6                                   # cmp.sp: INN leaves vref here
@@ -72,8 +73,8 @@ def prepare(run):
 def run_decks(run, names, slots=1):
     """ngspice -b on model_NAME.sp for each name, in order, `slots` at once, one thread each.
 
-    One at a time by default: signoff runs a command's corners (and a row's 70 C) side by side.
-    Polled every second, at most NGSPICE_TIMEOUT polls per deck in all (a bounded loop)."""
+    main() runs two at a time: signoff runs a command's corners (and a row's 70 C) side by side as
+    well, so a corner takes two cores; the slow deck (integ_b) goes first. Polled every second, at most NGSPICE_TIMEOUT polls per deck in all (a bounded loop)."""
     pending, running = list(names), []
     for _ in range(NGSPICE_TIMEOUT * len(names)):
         while pending and len(running) < slots:
@@ -140,7 +141,7 @@ def comparator(run):
 
 
 def integrator(run, vref, vthr, vtrip, i_leak):
-    """(vreset_eff, cf_eff, t0, vreset) from integ.sp at 1 uA and 100 nA (XA, XB).
+    """(vreset_eff, cf_eff, t0, vreset) from integ_a.sp (XA, 1 uA) and integ_b.sp (XB, 100 nA).
 
     Cf_eff: the 100 nA ramp's slope between 80% and 20% of the swing, where the OTA has long
     settled from the switch's opening (at 1 uA the first 100-400 ns still carry that lag).
@@ -149,11 +150,11 @@ def integrator(run, vref, vthr, vtrip, i_leak):
     vtrip, two currents for the two unknowns. The level vint has at the rst edge (vreset) is kept
     to show the switch's step, vreset - vreset_eff (less S*t0).
     """
-    r = read_raw(run / "model_integ.raw")
-    t, vh = r["time"], r["v(vdd)"][0] / 2
     hi, lo = vthr + 0.8 * (vref - vthr), vthr + 0.2 * (vref - vthr)
     cross, vreset = {}, {}
     for k in I_INTEG:
+        r = read_raw(run / f"model_integ_{k}.raw")
+        t, vh = r["time"], r["v(vdd)"][0] / 2
         vint = r[f"v(x{k}.vint)"]
         trst = crossing_time(t, r[f"v(rst{k})"], vh, rising=False)
         vreset[k] = at(t, vint, trst)
@@ -181,7 +182,7 @@ def main():
     vref = float(os.environ.get("SIGNOFF_VREF", 1.0))
     vthr = float(os.environ.get("SIGNOFF_VTHR", 0.5))
     prepare(run)
-    run_decks(run, ["integ", "core", "cmp", "leak", "noise"])
+    run_decks(run, ["integ_b", "integ_a", "core", "cmp", "leak", "noise"], slots=2)
 
     # leakage: i(viin) > 0 is delivered into iin; the model's i_leak is drawn out, mean over the ramp
     r = read_raw(run / "model_leak.raw")

@@ -1,46 +1,0 @@
-model integ: the integrator in place, for the model (bench model, model/bench.py)
-* bt_core driven as benches/ramp.sp drives it (bt_drive: standard-cell buffers, the flop on cmp,
-* 1 kOhm in vref and vthr; SLEEP 0.1 us, hold 3 us and rst 6 us after pd falls), two instances:
-* XA at 1 uA and XB at 100 nA (the ends of the slope range that the model interpolates between;
-* the agreement reading at 300 nA is a separate deck, model/core.sp, so it is not fitted).
-* Sense mirror: a current source into iin, 2 pF and 1 GOhm from iin to vref.
-* Written to model_integ.raw: the rst pins and the integrator outputs; model/bench.py takes the
-* reset level (vint just before rst falls), the slope between 0.9 and 0.6 V, and the start offset
-* of the straight ramp. Run in $SIGNOFF_DIR: header.spice, cells.spice (signoff's), core.spice,
-* drive.spice (bt_core's wiring and bt_drive, written there by model/bench.py).
-.include header.spice
-.include cells.spice
-.include core.spice
-.include drive.spice
-
-vdd   vdd   0 {vdd}
-vddl  vddl  0 {vdd}
-vrefh vrefh 0 {vref}
-vthrh vthrh 0 {vthr}
-vpd   pdi   0 PWL(0 {vdd} 0.1u {vdd} 0.1001u 0)
-vhold holdi 0 PWL(0 {vdd} 3.1u {vdd} 3.1001u 0)
-vrst  rsti  0 PWL(0 {vdd} 6.1u {vdd} 6.1001u 0)
-
-* XA: 1 uA (1 V/us)
-iina 0 iina 1u
-csa  iina vrefh 2p
-rsa  iina vrefh 1G
-xda  vddl 0 pdi rsti holdi vrefh vthrh pda rsta holda cmpa vrefa vthra bt_drive
-xa   vdd 0 vrefa vthra iina pda rsta holda cmpa bt_core
-
-* XB: 100 nA (0.1 V/us)
-iinb 0 iinb 100n
-csb  iinb vrefh 2p
-rsb  iinb vrefh 1G
-xdb  vddl 0 pdi rsti holdi vrefh vthrh pdb rstb holdb cmpb vrefb vthrb bt_drive
-xb   vdd 0 vrefb vthrb iinb pdb rstb holdb cmpb bt_core
-
-.control
-set num_threads=1
-set filetype=binary
-save v(vdd) v(rsta) v(rstb) v(xa.vint) v(xb.vint)
-* 100 nA reaches 0.5 V about 5.2 us after rst falls (6.1 us), 5.8 us with Cf 10% high; 0.2 ns steps as in ramp.sp
-tran 0.2n 12.5u 0 0.2n
-write model_integ.raw v(vdd) v(rsta) v(rstb) v(xa.vint) v(xb.vint)
-.endc
-.end

@@ -28,72 +28,74 @@ draws almost nothing; it wakes in a fixed 600 clock cycles. Supply 1.62-1.98 V, 
 |---|---|---|
 | bt_bias | ip/bt_bias.spice | beta multiplier on res_high_po, start-up that watches for the zero state, power-down; two 250 nA sinks |
 | bt_integrator | ip/bt_integrator.spice | NMOS-input folded-cascode OTA, 1 pF MIM, T reset switch (S1, S2, S3) on nfet_01v8_lvt |
-| bt_comparator | ip/bt_comparator.spice | non-saturating PMOS preamp, gain stage with a catch, trip stage, output inverters |
+| bt_comparator | ip/bt_comparator.spice | non-saturating PMOS preamp, second PMOS stage (gain ~5), OTA into a node with a catch, trip stage, output inverters |
 | bt_core | ip/bt_core.spice | wiring of the three, the OTA's output VO joined to vint, wire estimates between the blocks (benches .include it) |
 | bt_seq | rtl/bt_seq.sv | sequencer: SLEEP, WAKE (600 cycles, hold 300), INTEG, RESET (250 cycles); 2-flop synchroniser; gated 14-bit counter |
 | bt_seq_cosim | rtl/bt_seq_cosim.sv | one input and one output vector around bt_seq, for ngspice's d_cosim with Verilator |
 
 ## Results
 
-From `signoff run signoff/baobab_tick.toml` (`make test`), 2026-12-23, at the corners of the locked
+From `signoff run signoff/baobab_tick.toml` (`make test`; run in the project tree, 2026-12-23, 08:22
+UTC: SIGNOFF PASS), the model rows from `make sweep-model` (same day, 08:41), at the corners of the locked
 limits file: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C,
 res and cap low). bt_integrator and bt_comparator are drawn (layout/) and every bench simulates their
 extracted netlists (capacitance); bt_bias, the host's standard cells and the wiring between the blocks
-(stated estimates in ip/bt_core.spice) are schematic. Rows not met, and parts not built, stand in
-signoff/pending; doc/review.md gives each finding's run, doc/failures.md each failure, and
+(stated estimates in ip/bt_core.spice) are schematic. Rows not met, and parts not built, would stand in
+signoff/pending, which is empty at this run (every row met, every part of the specification built);
+doc/review.md gives each finding's run, doc/failures.md each failure, and
 doc/datasheet.md the macro's figures for a PMU designer (pins, host sequence, transfer function).
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| linearity (ramp.lin_err_pct) | <= 1 % | 0.057 | 0.049 | 0.112 | met, extracted (stretch 0.3% met) |
-| supply_current (convert.ivdd_ua) | <= 12 uA, tt | 11.46 | (9.84) | (13.74) | met |
-| powerdown_current (powerdown.ivdd_na) | <= 200 nA, ff_hot | | | 0.42 | met (stretch 50 nA met) |
+| linearity (ramp.lin_err_pct) | <= 1 % | 0.132 | 0.162 | 0.115 | met, extracted (stretch 0.3% met) |
+| supply_current (convert.ivdd_ua) | <= 12 uA, tt | 11.47 | (9.80) | (13.83) | met |
+| powerdown_current (powerdown.ivdd_na) | <= 200 nA, ff_hot | | | 0.45 | met (stretch 50 nA met) |
 | leakage (leak.ileak_pa) | <= 100 pA, ff_hot | | | 3.01 | met (no gate leakage or GIDL in the kit's models) |
-| wakeup (wakeup.code_step) | <= 1 count | 0 | 0 | 0 | met (first/steady 62/62, 69/69, 55/55 at 1 uA) |
-| mismatch (cross1u.t_cross_ns, sigma/mean, 50 seeds) | <= 0.01 | 0.0057 | | | met (t 624.0 ns, sigma 3.55 ns) |
-| function_typical (sweep.code_err_counts) | <= 1 count | 0.94 | | | met |
-| function (convert.code_err_counts) | <= 1 count | 0.49 | 0.43 | 0.91 | met |
+| wakeup (wakeup.code_step) | <= 1 count | 0 | 0 | 0 | met (first/steady 65/65, 73/73, 58/58 at 1 uA) |
+| mismatch (cross1u.t_cross_ns, sigma/mean, 50 seeds) | <= 0.01 | 0.0059 | | | met (t 658.2 ns, sigma 3.84 ns) |
+| function_typical (sweep.code_err_counts) | <= 1 count | 0.88 | | | met |
+| function (convert.code_err_counts) | <= 1 count | 0.88 | 0.54 | 0.86 | met |
 | stability (stability.pm_deg) | >= 60 deg | 81.3 | 79.5 | 81.7 | met |
 | startup (bias.t_start_us) | <= 3 us | 1.08 | 1.28 | 1.01 | met |
-| model_error (model.err_pct, 70 C) | <= 2 % | 0.373 | 0.404 | 0.376 | met (model from extracted block runs) |
-| model_codes (model.code_err_counts, 70 C) | <= 1 count | 0.998 | 0.994 | 0.9997 | met (the code law over the grid: below 1 by construction) |
-| model_agreement (model.agree_pct) | <= 1 % | 0.097 | 0.139 | 0.036 | met (model against bt_core at 300 nA) |
+| model_error (model.err_pct, 70 C) | <= 2 % | 0.176 | 0.195 | 0.151 | met (model from extracted block runs; `make sweep-model`) |
+| model_codes (model.code_err_counts, 70 C) | <= 1 count | 0.997 | 0.995 | 0.9994 | met (the code law over the grid: below 1 by construction) |
+| model_agreement (model.agree_pct) | <= 1 % | 0.119 | 0.144 | 0.083 | met (model against bt_core at 300 nA; `make sweep-model`) |
 | logic_bench, logic_reset (seq.failures, seq.unknown_after_reset) | 0 | 0, 0 | | | met (RTL, no corner) |
 | flow_routed, flow_setup_slack, flow_hold_slack (flow.*) | 0, >= 0, >= 0 | 0, 1.401 ns, 0.114 ns | | | met (stock OpenROAD flow, slow and fast, 5% derate) |
-| cmp_residual (cmp_slope.resid_ns), project row | <= 2 ns | 3.46 | 3.39 | 3.73 | missed with the comparator drawn (schematic 1.73 / 1.49 / 1.81): pending |
+| cmp_residual (cmp_slope.resid_ns), project row | <= 2 ns | 1.34 | 1.65 | 1.11 | met with the comparator drawn (schematic alone 2.40 / 2.61 / 2.30: the sizes lean on the drawn wiring) |
 | switch_ron, switch_drop (switch.*), project rows | <= 20 kOhm, 20 mV | 1.84 | 17.54 | 1.04 | met |
 | bias_start (bias.t_start_us), project row | <= 2 us | 1.08 | 1.28 | 1.01 | met |
 | supply_dip (dip.dip_code_step), project row | <= 1 count | 0 | 0 | 0 | met |
 | sequencer_sleep_current (seq_sleep.seq_sleep_na), project row | <= 50 nA, ff_hot | (3.53) | | 17.44 | met (routed gate netlist on the kit's transistors) |
 
 Over the whole range the error model (`make sweep-model`, every corner and 70 C, 2026-12-23) gives a
-crossing-time error after the endpoint correction of 0.36-0.40% worst, INL 1.9-2.7 counts and DNL
-0.46-0.82 (doc/datasheet.md, "Error, INL and DNL over the range"; table doc/model_sweep.md).
+crossing-time error after the endpoint correction of 0.15-0.21% worst, INL 1.3-1.9 counts and DNL
+0.43-0.77 (doc/datasheet.md, "Error, INL and DNL over the range"; table doc/model_sweep.md).
 
-The crossing time follows t = a/I + b: a = 0.528 / 0.587 / 0.473 pC and b = 97 / 107 / 86 ns at
+The crossing time follows t = a/I + b: a = 0.528 / 0.588 / 0.474 pC and b = 131 / 148 / 115 ns at
 tt / ss_cold / ff_hot (ramp, extracted). a is about 4% above Cf * 0.5 V partly because Magic's
 extraction counts 43.9 fF between the MIM's plates on top of the device (doc/failures.md); b holds the
-OTA's I/Gm, the comparator's delay (42 ns at 1 V/us, extracted) and the start of integration. The
+OTA's I/Gm, the comparator's delay (76 ns at 1 V/us, extracted, tt) and the start of integration. The
 endpoint correction of the specification's model removes both.
 
 Conversion sweep through the whole circuit (bt_core with its drawn blocks extracted, bt_seq through
-d_cosim), one reading after the wake-up at each current: `make sweep`, tt, 2026-12-23 (the same
-figures as the sweep bench of the run above). The ideal code is floor(f_clk * 1 pF * 0.5 V / I).
+d_cosim), one reading after the wake-up at each current: the sweep bench of the run above (`make
+sweep` runs the same bench), tt, 2026-12-23. The ideal code is floor(f_clk * 1 pF * 0.5 V / I).
 
 | I (nA) | code | ideal code | t from the rst edge (ns) |
 |---|---|---|---|
-| 1000 | 62 | 50 | 624.8 |
-| 500 | 115 | 100 | 1152.6 |
-| 200 | 273 | 250 | 2737.5 |
-| 100 | 537 | 500 | 5375.2 |
-| 50 | 1064 | 1000 | 10645.7 |
-| 20 | 2643 | 2500 | 26439.4 |
-| 10 | 5275 | 5000 | 52755.0 |
+| 1000 | 65 | 50 | 658.8 |
+| 500 | 118 | 100 | 1185.6 |
+| 200 | 277 | 250 | 2771.7 |
+| 100 | 541 | 500 | 5414.2 |
+| 50 | 1069 | 1000 | 10695.5 |
+| 20 | 2652 | 2500 | 26523.9 |
+| 10 | 5290 | 5000 | 52900.3 |
 
 Layouts (Magic Tcl from the kit's device generators; `make layout` writes the GDS into build/layout):
 doc/layout_bt_integrator.png (118.5 x 118.9 um, `signoff run signoff/bt_integrator.toml`: SIGNOFF PASS)
-and doc/layout_bt_comparator.png (`signoff run signoff/bt_comparator.toml`: DRC, LVS and extraction
-pass; its residual row is missed and pending).
+and doc/layout_bt_comparator.png (105.7 x 109.7 um, `signoff run signoff/bt_comparator.toml`: DRC, LVS
+and extraction pass, its residual row met: 1.34 / 1.64 / 1.12 ns).
 
 ## Set-up and commands
 
@@ -106,7 +108,7 @@ in $PDK_ROOT on the PATH; nothing else to install):
 `make test` ends on a line "N passed, N failed". CI is `bash .ci/run`: it builds the sequencer's
 d_cosim library, runs `make test`, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
-The datasheet's model table is a record, made outside CI: `make sweep-model` (about 16 minutes on
+The datasheet's model table is a record, made outside CI: `make sweep-model` (about 6 minutes on
 three cores) runs the model bench at every corner and 70 C and writes doc/model_sweep.csv and
 doc/model_sweep.md (generated by model/table.py); `build/venv/bin/python doc/plots.py RUN_DIR` (with
 matplotlib installed in build/venv by hand) redraws the datasheet's plots from a sign-off run's folder
@@ -141,5 +143,5 @@ ip/ (leaf subcircuits and bt_core), rtl/, layout/ (Magic Tcl scripts and png.py,
 (plain ngspice decks; bt_drive.spice drives the core's pins through standard cells, bt_macro_cosim.spice
 wraps the core and the sequencer for whole-circuit decks), signoff/ (configurations: the project's, one
 for each drawn block, the crossings of the specification's ranges run outside CI; locked limits copy;
-pending), tests/ (cases/, faults/), doc/ (failures.md, review.md, design_review.rst, layout PNGs),
-Makefile, .ci/run.
+pending), tests/ (cases/, faults/), model/ (the error model and its bench), doc/ (datasheet.md, failures.md,
+review.md, design_review.rst, the model's sweep table, plots and their script), Makefile, .ci/run.

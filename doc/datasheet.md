@@ -8,15 +8,15 @@ at vthr, and a 100 MHz counter records the time from the clock edge that starts 
 t = a/I + b (a and b per corner below, removed by a two-point endpoint correction in the host).
 
 Unless a line says otherwise, every figure comes from `signoff run signoff/baobab_tick.toml` (`make
-test`), 2026-12-23, with bt_integrator and bt_comparator drawn and extracted (capacitance) and bt_bias,
+test`; run in the project tree, 2026-12-23, 08:22 UTC, SIGNOFF PASS), with bt_integrator and bt_comparator drawn and extracted (capacitance) and bt_bias,
 the host's standard cells and the wiring between the blocks on the schematic ("extracted" below), at
 the corners of the locked limits file: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap
 high), ff_hot (ff, 1.98 V, 70 C, res and cap low). The crossings of the ranges (ss 70 C 1.62 V, ff 0 C
 1.98 V, ff 70 C 1.62 V, tt with res high and cap low and the reverse) come from
 `signoff sim signoff/crossings.toml BENCH --corner C`, same day. The model's figures (error after the
-endpoint correction over 10 nA to 1 uA, agreement, jitter) come from its bench, `signoff sim
-signoff/baobab_tick.toml model --corner C` (model/bench.py; block runs with the drawn blocks
-extracted), 2026-12-23.
+endpoint correction over 10 nA to 1 uA, INL, DNL, agreement, jitter) come from its bench at every
+corner and 70 C, `make sweep-model` (model/bench.py; block runs with the drawn blocks extracted),
+2026-12-23, 08:41 UTC.
 
 ## Pins
 
@@ -25,7 +25,7 @@ extracted), 2026-12-23.
 | VDD, VSS | supply | 1.62-1.98 V | analog supply (bias, integrator, comparator) |
 | VREF | in | 1.0 V, host source <= 1 kOhm | integrator reference; sinks the sense current (<= 1 uA) in SLEEP and the first half of WAKE |
 | VTHR | in | 0.5 V, host source <= 1 kOhm | comparator threshold |
-| IIN | in | about vref + 20-35 mV while converting | sense current into the macro, 10 nA to 1 uA (the bench models the mirror as I with 2 pF and 1 GOhm to vref) |
+| IIN | in | about vref + 20-35 mV while converting; peaks at 1.36 V in WAKE at 1 uA, ss_cold (wakeup.sp) | sense current into the macro, 10 nA to 1 uA (the bench models the mirror as I with 2 pF and 1 GOhm to vref) |
 | clk | in | VDD logic | 100 MHz; stop it while busy = 0 |
 | rst_n | in | VDD logic | asynchronous reset: low gives SLEEP with no clock |
 | req | in | VDD logic | a pulse while busy = 0 starts one reading; held high: back-to-back readings |
@@ -70,28 +70,30 @@ through 100 nA and 1 uA), extracted:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| a (pC) | 0.528 | 0.587 | 0.473 |
-| b (ns) | 97.2 | 107.3 | 85.8 |
-| t at 1 uA (ns) | 625.0 | 694.3 | 559.2 |
-| gain error of a against 0.5 pC | +5.6% | +17.4% | -5.3% |
-| offset b * f_clk (counts) | 9.7 | 10.7 | 8.6 |
-| error at 250 and 500 nA after the endpoint correction (lin_err_pct) | 0.057% | 0.049% | 0.112% |
+| a (pC) | 0.528 | 0.588 | 0.474 |
+| b (ns) | 130.6 | 147.6 | 114.9 |
+| t at 1 uA (ns) | 659.0 | 735.5 | 588.7 |
+| gain error of a against 0.5 pC | +5.7% | +17.6% | -5.2% |
+| offset b * f_clk (counts) | 13.1 | 14.8 | 11.5 |
+| error at 250 and 500 nA after the endpoint correction (lin_err_pct) | 0.132% | 0.162% | 0.115% |
 
 a follows Cf (MIM corners) and the swing vreset - vthr; about 4.4% of it at every corner is Magic's
 extraction counting 43.9 fF between the MIM's plates on top of the device (doc/failures.md). b holds
-the OTA's I/Gm, the comparator's delay and the start of integration. At the crossings lin_err_pct is
-0.009-0.158% (signoff/crossings.toml, ramp).
+the OTA's I/Gm, the comparator's delay (76 ns of it at 1 V/us, tt) and the start of integration. At
+the crossings lin_err_pct was 0.009-0.158% (signoff/crossings.toml, ramp) with the comparator before
+its second gain stage; ramp has not been run at the crossings with the present comparator.
 
-Codes through the whole circuit (`make sweep`, tt, one reading after the wake-up at each current):
+Codes through the whole circuit (the sweep bench, which `make sweep` runs, tt, one reading after the
+wake-up at each current):
 
 | I (nA) | 1000 | 500 | 200 | 100 | 50 | 20 | 10 |
 |---|---|---|---|---|---|---|---|
-| code | 62 | 115 | 273 | 537 | 1064 | 2643 | 5275 |
-| code - f_clk * t | -0.48 | -0.26 | -0.75 | -0.52 | -0.57 | -0.94 | -0.50 |
+| code | 65 | 118 | 277 | 541 | 1069 | 2652 | 5290 |
+| code - f_clk * t | -0.88 | -0.56 | -0.17 | -0.42 | -0.55 | -0.39 | -0.03 |
 
 ![code against current](code_vs_current.png)
 
-(doc/plots.py from the logs of `bash .ci/run` on a clean clone, 2026-12-23, sweep at tt.)
+(doc/plots.py from the logs of the signoff run named above, sweep at tt.)
 
 ## Error, INL and DNL over the range (model)
 
@@ -99,26 +101,26 @@ The error model (model/, bench model) builds t(I) from block simulations of the 
 extracted, at each corner: the integrator in place at 1 uA and 100 nA (effective Cf, start level
 and lag), the comparator's offset and its delay at nine slopes from 0.008 to 1.25 V/us, the
 integrator node's leakage with the switch open; it is judged against one transistor reading of the
-whole core at 300 nA (model_agreement, 0.036-0.139%). Over 10 nA to 1 uA, 100 points a decade
+whole core at 300 nA (model_agreement, 0.083-0.164%). Over 10 nA to 1 uA, 100 points a decade
 (`make sweep-model`, 2026-12-23; full table doc/model_sweep.csv, the datasheet's currents in
 doc/model_sweep.md):
 
 | run | worst t error after endpoint correction (%) | worst INL (LSB) | worst DNL (LSB) | a (pC) | b (ns) |
 |---|---|---|---|---|---|
-| tt 27 C | +0.361 | +2.25 | +0.595 | 0.5262 | 98.9 |
-| tt 70 C | +0.373 | +1.94 | +0.557 | 0.5266 | 105.8 |
-| ss_cold 0 C | +0.379 | +2.28 | -0.456 | 0.5852 | 109.0 |
-| ss_cold 70 C | +0.404 | +2.67 | +0.466 | 0.5857 | 122.9 |
-| ff_hot 70 C | +0.376 | +2.21 | +0.819 | 0.4721 | 87.1 |
+| tt 27 C | +0.188 | +1.90 | +0.628 | 0.5274 | 131.6 |
+| tt 70 C | +0.176 | +1.67 | +0.590 | 0.5279 | 139.6 |
+| ss_cold 0 C | +0.208 | +1.89 | -0.458 | 0.5867 | 148.8 |
+| ss_cold 70 C | +0.195 | +1.28 | -0.433 | 0.5873 | 163.4 |
+| ff_hot 70 C | +0.151 | +1.65 | +0.774 | 0.4730 | 115.6 |
 
 The error excludes quantization; INL and DNL are of the code (floor(f_clk t)) against 1/I by the
 endpoint method, in counts, and so carry up to one count of quantization. DNL is taken between
 neighbouring points of the grid as a fraction of the line's step there (1.2 counts at 1 uA, 115 at
-10 nA), which is why it grows towards 1 uA. The error is a bow of up to 0.40% at 200-500 nA (INL
-about 2 counts at 50 nA): the comparator's delay does not follow c0 + c1/S exactly (its residual,
-see below). Before the endpoint correction the code's gain error is that of a against 0.5 pC
-(-5.6% to +17.1%) and its offset b * f_clk (8.7-12.3 counts); after it, both are zero by
-construction at 10 nA and 1 uA and the bow remains.
+10 nA), which is why it grows towards 1 uA. The error is a bow of up to 0.21% between 10 nA and 1 uA
+(INL up to 1.9 counts): the comparator's delay does not follow c0 + c1/S exactly (its residual, see
+below). Before the endpoint correction the code's gain error is that of a against 0.5 pC (-5.4% to
++17.5%) and its offset b * f_clk (11.6-16.3 counts); after it, both are zero by construction at
+10 nA and 1 uA and the bow remains.
 
 ![error, INL and DNL against current](inl_dnl.png)
 
@@ -131,51 +133,58 @@ to OUT at VDD/2), in ns:
 
 | slope (V/us) | 0.01 | 0.025 | 0.05 | 0.1 | 0.25 | 0.5 | 1 |
 |---|---|---|---|---|---|---|---|
-| tt | 52.1 | 63.7 | 61.8 | 57.2 | 50.5 | 46.1 | 42.0 |
-| ss_cold | 72.3 | 73.0 | 67.8 | 61.8 | 54.7 | 50.2 | 46.0 |
-| ff_hot | 26.9 | 54.4 | 56.8 | 53.9 | 47.9 | 43.5 | 39.4 |
+| tt | 192.4 | 134.9 | 110.8 | 95.5 | 84.1 | 79.4 | 76.4 |
+| ss_cold | 212.8 | 147.8 | 121.4 | 105.5 | 94.0 | 89.3 | 85.8 |
+| ff_hot | 182.3 | 129.0 | 105.3 | 90.0 | 77.4 | 72.2 | 69.4 |
 
 ![delay against slope](delay_vs_slope.png)
 
-(doc/plots.py from the logs of `bash .ci/run` on a clean clone, 2026-12-23, cmp_slope at each corner.)
+(doc/plots.py from the logs of the signoff run named above, cmp_slope at each corner.)
 
-At the slow end the comparator fires early (offset and noise-free preamp gain). The residual after
-c0 + c1/S through 0.1 and 1 V/us, at 0.25 and 0.5 V/us, is 3.46 / 3.39 / 3.73 ns: the project's 2 ns
-row is missed on the drawn comparator (1.49-1.81 ns on the schematic; signoff/pending).
+The delay is measured from vint = vthr, so it holds the offset's share, -vos/S (offset -0.84 to
+-1.11 mV: 84-111 ns of the 182-213 ns at 0.01 V/us); the model takes the offset apart and measures the
+delay from the trip level (75.8 ns at 1 V/us and 85.6 ns at 0.01 V/us, tt). The residual after
+c0 + c1/S through 0.1 and 1 V/us, at 0.25 and 0.5 V/us, is 1.34 / 1.65 / 1.11 ns (the project's row:
+2 ns), 0.94-1.62 ns at the five crossings (signoff sim signoff/crossings.toml cmp_slope, cmp3 helper's
+runs, 2026-12-23). On the schematic alone it is 2.40 / 2.61 / 2.30 ns: the sizes were chosen with the
+drawn wiring in place. Input capacitance at INN: 159 / 166 / 155 fF (cin_ff, charge at 1 V/us).
+Under mismatch (tt, drawn, seeds 1-60): offset sigma 1.94 mV, delay at 1 V/us less the offset's share
+1.70 ns sigma (cmp3 helper's runs, 2026-12-23).
 
 ## Noise and jitter
 
 An estimate from .noise, not a transient noise run (ngspice has no periodic noise and its devices are
-silent in transient): the integrator's reset noise (1 kHz to 1 GHz, 114-127 uV) and the comparator
-preamp's input noise up to its -3 dB bandwidth (85-109 uV), divided by the slope at the crossing:
-about 15 ns rms at 10 nA at tt (15.2-19.2 ns over the corners and 70 C), 1.5-1.9 counts rms
-(model bench, `signoff sim ... model`, 2026-12-23). To be checked by a seeded transient noise run.
+silent in transient): the integrator's reset noise (1 kHz to 1 GHz, 113-127 uV) and the comparator
+preamp's input noise up to its -3 dB bandwidth (98-126 uV), divided by the slope at the crossing:
+about 16 ns rms at 10 nA at tt (16.3-20.0 ns over the corners and 70 C), 1.6-2.0 counts rms, and
+0.16-0.20 ns at 1 uA (model bench, `make sweep-model`, 2026-12-23). Not checked by a seeded transient
+noise run.
 
 ## Rows
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| linearity (ramp.lin_err_pct) | <= 1% | 0.057 | 0.049 | 0.112 | extracted |
-| supply_current (convert.ivdd_ua) | <= 12 uA at tt | 11.46 | (9.84) | (13.74) | extracted |
-| powerdown_current (powerdown.ivdd_na) | <= 200 nA at ff_hot | | | 0.42 | extracted |
+| linearity (ramp.lin_err_pct) | <= 1% | 0.132 | 0.162 | 0.115 | extracted |
+| supply_current (convert.ivdd_ua) | <= 12 uA at tt | 11.47 | (9.80) | (13.83) | extracted |
+| powerdown_current (powerdown.ivdd_na) | <= 200 nA at ff_hot | | | 0.45 | extracted |
 | leakage (leak.ileak_pa) | <= 100 pA at ff_hot | | | 3.01 | extracted (kit models: no gate leakage, no GIDL) |
 | wakeup (wakeup.code_step) | <= 1 count | 0 | 0 | 0 | extracted, whole circuit |
-| mismatch (cross1u, sigma/mean, 50 seeds) | <= 0.01 | 0.0057 | | | extracted |
-| function_typical (sweep.code_err_counts) | <= 1 count | 0.94 | | | extracted, whole circuit |
-| function (convert.code_err_counts) | <= 1 count | 0.49 | 0.43 | 0.91 | extracted, whole circuit |
+| mismatch (cross1u, sigma/mean, 50 seeds) | <= 0.01 | 0.0059 | | | extracted |
+| function_typical (sweep.code_err_counts) | <= 1 count | 0.88 | | | extracted, whole circuit |
+| function (convert.code_err_counts) | <= 1 count | 0.88 | 0.54 | 0.86 | extracted, whole circuit |
 | stability (stability.pm_deg) | >= 60 deg | 81.3 | 79.5 | 81.7 | extracted |
 | startup (bias.t_start_us) | <= 3 us | 1.08 | 1.28 | 1.01 | schematic (bias not drawn) |
 | supply_dip (dip.dip_code_step), project row | <= 1 count | 0 | 0 | 0 | extracted, whole circuit |
 | sequencer_sleep_current (seq_sleep.seq_sleep_na), project row | <= 50 nA at ff_hot | (3.53) | | 17.44 | routed gate netlist, kit transistors |
-| cmp_residual (cmp_slope.resid_ns), project row | <= 2 ns | 3.46 | 3.39 | 3.73 | extracted: missed |
-| model_error (model.err_pct, 70 C) | <= 2% | 0.373 | 0.404 | 0.376 | model |
-| model_codes (model.code_err_counts, 70 C) | <= 1 count | 0.998 | 0.994 | 0.9997 | model (code law over the grid) |
-| model_agreement (model.agree_pct) | <= 1% | 0.097 | 0.139 | 0.036 | model against the extracted core at 300 nA |
+| cmp_residual (cmp_slope.resid_ns), project row | <= 2 ns | 1.34 | 1.65 | 1.11 | extracted |
+| model_error (model.err_pct, 70 C) | <= 2% | 0.176 | 0.195 | 0.151 | model (`make sweep-model`) |
+| model_codes (model.code_err_counts, 70 C) | <= 1 count | 0.997 | 0.995 | 0.9994 | model (code law over the grid; `make sweep-model`) |
+| model_agreement (model.agree_pct) | <= 1% | 0.119 | 0.144 | 0.083 | model against the extracted core at 300 nA (`make sweep-model`) |
 
 ## Supply and power-down
 
-Analog supply while converting 1 uA (input excluded): 11.46 uA at tt (bias 1.25, integrator about
-7.5, comparator 2.84 uA). Off (SLEEP, clk stopped) at ff_hot: analog 0.42 nA (powerdown) plus sequencer 17.44 nA (seq_sleep:
+Analog supply while converting 1 uA (input excluded): 11.47 uA at tt (bias 1.25, integrator about
+7.5, comparator 2.85 uA). Off (SLEEP, clk stopped) at ff_hot: analog 0.45 nA (powerdown) plus sequencer 17.44 nA (seq_sleep:
 the flow's routed gate netlist on the kit's transistor netlists), about 17.9 nA for the whole macro;
 the sequencer draws 3.53 nA at tt (signoff sim, sleep helper's runs, 2026-12-23). The sequencer, not
 the analog core, sets the macro's off current. At ss_cold the kit's model of one pfet_01v8_hvt size
@@ -187,8 +196,8 @@ at ff, 100 C, 1.95 V; the kit's cell netlists carry no junction areas.
 ## Wake-up
 
 WAKE is a fixed 600 cycles. The bias reaches 5% of its final outputs within 1.01-1.28 us (1.46 us at
-the worst crossing). The first code after WAKE equals the steady code at every corner: 62/62, 69/69,
-55/55 at 1 uA and, first and second reading, 5275/5275, 5867/5867, 4729/4729 at 10 nA (tt, ss_cold,
+the worst crossing). The first code after WAKE equals the steady code at every corner: 65/65, 73/73,
+58/58 at 1 uA and, first and second reading, 5290/5290, 5885/5885, 4741/4741 at 10 nA (tt, ss_cold,
 ff_hot; wakeup.sp).
 
 ## Area
@@ -196,6 +205,6 @@ ff_hot; wakeup.sp).
 | Block | Area | Source |
 |---|---|---|
 | bt_integrator | 118.50 x 118.89 um (14,088 um2) | layout/bt_integrator.tcl (doc/layout_bt_integrator.png) |
-| bt_comparator | 8,656 um2 (signoff's area figure) | layout/bt_comparator.tcl (doc/layout_bt_comparator.png) |
+| bt_comparator | 105.7 x 109.7 um (11,575 um2, signoff's area figure) | layout/bt_comparator.tcl (doc/layout_bt_comparator.png) |
 | bt_bias | not drawn | schematic only |
 | bt_seq | 3,050 um2 of standard cells (309 cells) in an 83.68 x 83.68 um die | flow/run.sh (stock OpenROAD flow, sky130hd) |

@@ -196,6 +196,13 @@ showed them (bench, corner). Newest at the end of each block's list.
   Fix: channel 3 reads M - VINT VREF IIN; gate stubs may slide 0.3 um along the contact.
 
 ## Benches and co-simulation
+- **The model bench took about 9 minutes a corner** (6 minutes of it in one deck holding the
+  integrator in place at both 1 uA and 100 nA), and with its planted fault the signoff run took 24 min
+  (signoff run in the project tree, 2026-12-23): CI would have passed the issue's 30 minutes. Cause:
+  one matrix for two cores, stepped at the union of both instances' time steps. Fix: one deck for
+  each current (integ_a.sp, integ_b.sp), model/bench.py runs two decks at a time: 2 min 43 s for tt
+  and tt at 70 C together, figures within 0.004 points of the one-deck run (agree_pct 0.119 against
+  0.116% at tt; err_pct 0.1757% both).
 - **ramp's 1 ns step moved lin_err by up to 0.1 points** (the same two netlists: 0.140 / 0.206% at 1 ns,
   0.238 / 0.242% at 0.2 ns, ss_cold, integrator layout helper's runs). Fix: 0.2 ns steps in ramp.sp
   (4 min 14 s at ss_cold).

@@ -36,7 +36,7 @@ draws almost nothing; it wakes in a fixed 600 clock cycles. Supply 1.62-1.98 V, 
 ## Results
 
 From `signoff run signoff/baobab_tick.toml` (`make test`; run in the project tree, 2026-12-23, 08:22
-UTC: SIGNOFF PASS), the model rows from `make sweep-model` (same day, 08:41), at the corners of the locked
+UTC: SIGNOFF PASS), the model rows from `make sweep-model` (same day, 08:34), at the corners of the locked
 limits file: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C,
 res and cap low). bt_integrator and bt_comparator are drawn (layout/) and every bench simulates their
 extracted netlists (capacitance); bt_bias, the host's standard cells and the wiring between the blocks

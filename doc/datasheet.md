@@ -16,7 +16,7 @@ high), ff_hot (ff, 1.98 V, 70 C, res and cap low). The crossings of the ranges (
 `signoff sim signoff/crossings.toml BENCH --corner C`, same day. The model's figures (error after the
 endpoint correction over 10 nA to 1 uA, INL, DNL, agreement, jitter) come from its bench at every
 corner and 70 C, `make sweep-model` (model/bench.py; block runs with the drawn blocks extracted),
-2026-12-23, 08:41 UTC.
+2026-12-23, 08:34 UTC.
 
 ## Pins
 

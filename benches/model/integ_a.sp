@@ -34,8 +34,10 @@ xa   vdd 0 vrefa vthra iina pda rsta holda cmpa bt_core
 set num_threads=1
 set filetype=binary
 save v(vdd) v(rsta) v(xa.vint)
-* 1 uA reaches 0.5 V about 0.6 us after rst falls (6.1 us), 0.7 us at ss_cold (a 17% above 0.5 pC); 0.2 ns steps as in ramp.sp
-tran 0.2n 7.5u 0 0.2n
+* 1 uA reaches 0.5 V about 0.6 us after rst falls (6.1 us), 0.7 us at ss_cold (a 17% above 0.5 pC); run as
+* long as integ_b.sp all the same, so that a ramp that starts late or high is still measured (a core
+* whose OTA starts at 1.49 V took more than 1.4 us, doc/failures.md); 0.2 ns steps as in ramp.sp
+tran 0.2n 12.5u 0 0.2n
 write model_integ_a.raw v(vdd) v(rsta) v(xa.vint)
 .endc
 .end

@@ -28,7 +28,7 @@ draws almost nothing; it wakes in a fixed 600 clock cycles. Supply 1.62-1.98 V, 
 |---|---|---|
 | bt_bias | ip/bt_bias.spice | beta multiplier on res_high_po, start-up that watches for the zero state, power-down; two 250 nA sinks |
 | bt_integrator | ip/bt_integrator.spice | NMOS-input folded-cascode OTA, 1 pF MIM, T reset switch (S1, S2, S3) on nfet_01v8_lvt |
-| bt_comparator | ip/bt_comparator.spice | non-saturating PMOS preamp, second PMOS stage (gain ~5), OTA into a node with a catch, trip stage, output inverters |
+| bt_comparator | ip/bt_comparator.spice | non-saturating PMOS preamp of two linear stages (gain ~8 and ~5, poly loads), OTA gain stage with a catch on its output, trip stage, output inverters |
 | bt_core | ip/bt_core.spice | wiring of the three, the OTA's output VO joined to vint, wire estimates between the blocks (benches .include it) |
 | bt_seq | rtl/bt_seq.sv | sequencer: SLEEP, WAKE (600 cycles, hold 300), INTEG, RESET (250 cycles); 2-flop synchroniser; gated 14-bit counter |
 | bt_seq_cosim | rtl/bt_seq_cosim.sv | one input and one output vector around bt_seq, for ngspice's d_cosim with Verilator |

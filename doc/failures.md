@@ -203,6 +203,11 @@ showed them (bench, corner). Newest at the end of each block's list.
   each current (integ_a.sp, integ_b.sp), model/bench.py runs two decks at a time: 2 min 43 s for tt
   and tt at 70 C together, figures within 0.004 points of the one-deck run (agree_pct 0.119 against
   0.116% at tt; err_pct 0.1757% both).
+- **The split 1 uA deck ended too soon for a faulty core.** With integ_a.sp cut at 7.5 us, the planted
+  fault cmp_bias_on_ota_line left vint at 1.49 V when rst fell at ss_cold, the ramp had not reached the
+  trip level by the deck's end, the model bench stopped with "no falling crossing", and the faults check
+  counted an error instead of a failed row (`bash .ci/run` on a clean clone, 2026-12-23, SIGNOFF FAIL).
+  Fix: integ_a.sp runs 12.5 us like integ_b.sp (the two run side by side, so the wall time hardly moves).
 - **ramp's 1 ns step moved lin_err by up to 0.1 points** (the same two netlists: 0.140 / 0.206% at 1 ns,
   0.238 / 0.242% at 0.2 ns, ss_cold, integrator layout helper's runs). Fix: 0.2 ns steps in ramp.sp
   (4 min 14 s at ss_cold).

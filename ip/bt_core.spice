@@ -17,8 +17,9 @@ xcmp  VDD VSS VTHR vint CMP PD ib_cmp bt_comparator
 * Parts between blocks (cw_*_bus) stay, since bt_core itself is not drawn. bt_integrator and
 * bt_comparator are drawn (layout/): their own wiring comes with their extracted netlists, and the
 * estimates of their inner parts are gone (integrator: vint 6, iin 8, ib_ota 5, pd 3, rst 3, hold
-* 2 fF; comparator: vint 3, cmp 3, ib_cmp 3, pd 3 fF). Extracted, the comparator's INN carries about
-* 21 fF of its own wiring.
+* 2 fF; comparator: vint 3, cmp 3, ib_cmp 3, pd 3 fF). Extracted, the comparator's first drawing
+* carried about 21 fF of its own wiring on INN; the present drawing's share was not measured apart
+* (its input capacitance with wiring, cmp_slope cin_ff: 155-166 fF).
 cw_vint_bus vint VSS 8f    $ between the blocks: integrator output to comparator input, ~80 um
 cw_iin_bus  IIN  VSS 4f    $ pin to the integrator, ~40 um (the sense wire outside is the host's)
 cw_cmp_bus  CMP  VSS 10f   $ comparator edge to the macro pin (the sequencer), ~100 um

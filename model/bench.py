@@ -74,7 +74,8 @@ def run_decks(run, names, slots=1):
     """ngspice -b on model_NAME.sp for each name, in order, `slots` at once, one thread each.
 
     main() runs two at a time: signoff runs a command's corners (and a row's 70 C) side by side as
-    well, so a corner takes two cores; the slow deck (integ_b) goes first. Polled every second, at most NGSPICE_TIMEOUT polls per deck in all (a bounded loop)."""
+    well, so a corner takes two cores; the two integrator decks, the longest, go first.
+    Polled every second, at most NGSPICE_TIMEOUT polls per deck in all (a bounded loop)."""
     pending, running = list(names), []
     for _ in range(NGSPICE_TIMEOUT * len(names)):
         while pending and len(running) < slots:

@@ -3,7 +3,7 @@ model integ_b: the integrator in place at 100 nA, for the model (bench model, mo
 * 1 kOhm in vref and vthr; SLEEP 0.1 us, hold 3 us and rst 6 us after pd falls), one instance at
 * 100 nA (XB); its twin deck integ_a.sp holds the other (1 uA and 100 nA are the ends of the slope range
 * that the model interpolates between; the agreement reading at 300 nA is a separate deck,
-* model/core.sp, so it is not fitted). Two decks rather than one with both: each runs on its own
+* benches/model/core.sp, so it is not fitted). Two decks rather than one with both: each runs on its own
 * smaller matrix and at its own time steps, and model/bench.py runs them side by side.
 * Sense mirror: a current source into iin, 2 pF and 1 GOhm from iin to vref.
 * Written to model_integ_b.raw: the rst pin and the integrator output; model/bench.py takes the

@@ -40,6 +40,7 @@ per-corner logs are in build/signoff/baobab_tick/spec/BENCH/CORNER/run.log.
 | Model (issue 7, section 1) | model/bench.py (bench model): comparator, integrator in place (two decks, run side by side), leakage, noise and one core reading at 300 nA through signoff's header and netlist (drawn blocks extracted); model/predict.py | err_pct 0.176 / 0.195 / 0.151% at 70 C, agree_pct 0.119 / 0.144 / 0.083% (tt / ss_cold / ff_hot), code_err_counts <= 0.9994; jitter at 10 nA estimated 16-20 ns rms (`make sweep-model`, 2026-12-23) | met; agreement is partly by construction (the integrator's terms are fitted at 1 uA and 100 nA on the same core); model_codes checks the code law over the grid only; the planted fault cmp_bias_on_ota_line (below) is aimed at model_agreement |
 | Planted faults | tests/faults/ota_inputs_swapped.patch (pair swapped in netlist and drawing alike; row stability), tests/faults/layout_pair_unit_miswired.patch (LVS of bt_integrator.toml), tests/faults/code_latency_off_by_one.patch (make rtl-test) | each caught (signoff faults check, 2026-12-23) | handled |
 | R1 again, with the drawn blocks | wakeup.sp prints the peak v(iin) and v(vint) over sleep and wake | 1.114 / 1.364 / 1.021 V at 1 uA and 1.019 / 1.018 / 1.002 V at 10 nA (tt / ss_cold / ff_hot; the first light's 1.030 / 1.035 / 1.025 V at 1 uA): at ss_cold iin peaks 364 mV over vref during WAKE (24.1 us into the bench, rst falls at 26.0 us); its width was not measured; first and steady codes equal at every corner | noted for the host: the sense mirror's output sees up to 1.36 V in WAKE at 1 uA; the datasheet says so |
+| R3 again, the comparator drawn | cmp_slope on the drawn comparator (signoff/bt_comparator.toml and the project run), at the five crossings, and with `--schematic` | resid_ns 1.34 / 1.65 / 1.11 ns drawn, 0.94-1.62 ns at the crossings (cmp3 helper's runs); 2.40 / 2.61 / 2.30 ns on the schematic alone; lin_err_pct 0.132 / 0.162 / 0.115% (2026-12-23) | met as drawn (the row judges the drawn cell); the first table's "handled on the schematic" no longer holds: the sizes lean on the drawn wiring |
 | Model sweep and INL/DNL (issue 7, sections 1 and 4) | `make sweep-model`: bench model at tt, ss_cold, ff_hot and at 70 C, model/table.py gathers doc/model_sweep.csv and doc/model_sweep.md, doc/plots.py draws doc/inl_dnl.png | worst error 0.151-0.208%, INL 1.28-1.90 LSB, DNL 0.433-0.774 LSB over the five runs (2026-12-23, 08:34 UTC) | handled; the table is a record, made outside CI |
 | Fault aimed at the model (issue 7, section 2) | tests/faults/cmp_bias_on_ota_line.patch: the comparator's bias pin on the integrator's bias line in bt_core; [[fault]] fails = "spec:model_agreement" | agree_pct 2.24% at tt against 1% (signoff sim ... model --corner tt on a patched copy, with the comparator before its second stage, 2026-12-23); caught by the faults check of the signoff run (4 of 4 faults caught, 08:22 UTC) | handled |
 

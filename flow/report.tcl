@@ -1,4 +1,4 @@
-# Figures of the routed bt_seq, in a session of our own (openroad -exit flow/report.tcl).
+# Figures of the routed bt_seq, in an OpenROAD run of its own (openroad -exit flow/report.tcl).
 # Reads 6_final.odb and the flow's RCX SPEF, times slow and fast with the committed SDC, and prints
 # lines for run.sh to gather. Env: BT_RESULTS (results folder), BT_SDC, SLOW_LIB_FILES, FAST_LIB_FILES.
 read_db $::env(BT_RESULTS)/6_final.odb

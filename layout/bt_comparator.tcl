@@ -34,7 +34,7 @@ set out [file normalize $out]
 cd $out
 file delete -force bt_comparator.mag bt_comparator.gds
 
-# ---------------------------------------------------------------- geometry helpers (um)
+# ---------------------------------------------------------------- geometry procedures (um)
 proc g {v} {expr {round($v * 200.0) / 200.0}}           ;# the 5 nm grid
 proc rect {layer x1 y1 x2 y2} {
     box values [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um \

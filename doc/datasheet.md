@@ -145,11 +145,11 @@ The delay is measured from vint = vthr, so it holds the offset's share, -vos/S (
 -1.11 mV: 84-111 ns of the 182-213 ns at 0.01 V/us); the model takes the offset apart and measures the
 delay from the trip level (75.8 ns at 1 V/us and 85.6 ns at 0.01 V/us, tt). The residual after
 c0 + c1/S through 0.1 and 1 V/us, at 0.25 and 0.5 V/us, is 1.34 / 1.65 / 1.11 ns (the project's row:
-2 ns), 0.94-1.62 ns at the five crossings (signoff sim signoff/crossings.toml cmp_slope, cmp3 helper's
-runs, 2026-12-23). On the schematic alone it is 2.40 / 2.61 / 2.30 ns: the sizes were chosen with the
+2 ns), 0.94-1.62 ns at the five crossings (signoff sim signoff/crossings.toml cmp_slope,
+2026-12-23). On the schematic alone it is 2.40 / 2.61 / 2.30 ns: the sizes were chosen with the
 drawn wiring in place. Input capacitance at INN: 159 / 166 / 155 fF (cin_ff, charge at 1 V/us).
 Under mismatch (tt, drawn, seeds 1-60): offset sigma 1.94 mV, delay at 1 V/us less the offset's share
-1.70 ns sigma (cmp3 helper's runs, 2026-12-23).
+1.70 ns sigma (the 60-seed runs, 2026-12-23).
 
 ## Noise and jitter
 
@@ -186,7 +186,7 @@ noise run.
 Analog supply while converting 1 uA (input excluded): 11.47 uA at tt (bias 1.25, integrator about
 7.5, comparator 2.85 uA). Off (SLEEP, clk stopped) at ff_hot: analog 0.45 nA (powerdown) plus sequencer 17.44 nA (seq_sleep:
 the flow's routed gate netlist on the kit's transistor netlists), about 17.9 nA for the whole macro;
-the sequencer draws 3.53 nA at tt (signoff sim, sleep helper's runs, 2026-12-23). The sequencer, not
+the sequencer draws 3.53 nA at tt (signoff sim signoff/baobab_tick.toml seq_sleep, 2026-12-23). The sequencer, not
 the analog core, sets the macro's off current. At ss_cold the kit's model of one pfet_01v8_hvt size
 (W 0.42, L 0.5, in the hold buffer on rst_n) gives vth -0.024 V and 70 nA: a model artefact, outside
 the row's corner (doc/failures.md). Not resolved: OpenROAD's report_power from the kit's Liberty at

@@ -17,7 +17,7 @@ showed them (bench, corner). Newest at the end of each block's list.
 - **Parameter name clash.** A netlist parameter named `ln` collided with ngspice's ln() and broke parsing.
   Fix: renamed.
 
-- **Diode start-up from VP to VN stopped too early** (bias helper's scratch runs, 2026-12-23): it stopped
+- **Diode start-up from VP to VN stopped too early** (scratch runs on bt_bias, 2026-12-23): it stopped
   kicking at about 1% of the final current, and the core then needed more than 8 us. Fix: a kick flag G
   (set while VP - VN > |Vtp|, the zero state), with a pull on VP and a follower on VN.
 - **A kick that moved VP's charge into VN left a partial state**: VP 1.2 V, VN 0.5 V, nA drawn, for more
@@ -132,7 +132,7 @@ showed them (bench, corner). Newest at the end of each block's list.
 - **Larger second-stage pair or X-side devices, to win back mismatch:** 2.2-3.6 ns drawn, from the added
   gate charge on AP/AN and X. Not taken.
 - **cmp_residual met as drawn, attempt 3**: resid_ns 1.34 / 1.64 / 1.12 ns at tt / ss_cold / ff_hot
-  (signoff run signoff/bt_comparator.toml on the cmp3 helper's layout folder, 2026-12-23), 0.94-1.62 ns
+  (signoff run signoff/bt_comparator.toml on a scratch copy of the layout folder, 2026-12-23), 0.94-1.62 ns
   at the five crossings (signoff sim signoff/crossings.toml cmp_slope). Left open: on the schematic
   alone it is 2.40 / 2.61 / 2.30 ns (signoff sim ... cmp_slope --schematic): the sizes were tuned with
   the drawn wiring in place, and the schematic misses what the wiring adds; the architecture's budgets
@@ -198,7 +198,7 @@ showed them (bench, corner). Newest at the end of each block's list.
 ## Benches and co-simulation
 - **The model bench took about 9 minutes a corner** (6 minutes of it in one deck holding the
   integrator in place at both 1 uA and 100 nA), and with its planted fault the signoff run took 24 min
-  (signoff run in the project tree, 2026-12-23): CI would have passed the issue's 30 minutes. Cause:
+  (signoff run in the project tree, 2026-12-23): CI would have passed its 30-minute budget. Cause:
   one matrix for two cores, stepped at the union of both instances' time steps. Fix: one deck for
   each current (integ_a.sp, integ_b.sp), model/bench.py runs two decks at a time: 2 min 43 s for tt
   and tt at 70 C together, figures within 0.004 points of the one-deck run (agree_pct 0.119 against
@@ -209,7 +209,7 @@ showed them (bench, corner). Newest at the end of each block's list.
   counted an error instead of a failed row (`bash .ci/run` on a clean clone, 2026-12-23, SIGNOFF FAIL).
   Fix: integ_a.sp runs 12.5 us like integ_b.sp (the two run side by side, so the wall time hardly moves).
 - **ramp's 1 ns step moved lin_err by up to 0.1 points** (the same two netlists: 0.140 / 0.206% at 1 ns,
-  0.238 / 0.242% at 0.2 ns, ss_cold, integrator layout helper's runs). Fix: 0.2 ns steps in ramp.sp
+  0.238 / 0.242% at 0.2 ns, ss_cold, ramp.sp runs with the integrator drawn). Fix: 0.2 ns steps in ramp.sp
   (4 min 14 s at ss_cold).
 - **The stability bench lost its first AC run**: the loop-gain lines read `ac1.*`, and in signoff's run
   the first AC plot is not named ac1 (no figures). Fix: keep `$curplot` after the first AC run and read
@@ -241,9 +241,9 @@ showed them (bench, corner). Newest at the end of each block's list.
 
 ## Rows missed at first light
 - **mismatch: sigma/mean 1.62% against 1%** (cross1u, tt, 50 seeds; signoff run, 2026-12-22; sigma 9.6 ns
-  on a mean of 593 ns). Not yet worked on: corners and mismatch are the next issue's. The plan's mismatch
+  on a mean of 593 ns). Not yet worked on: corners and mismatch come after first light (design review L4). The plan's mismatch
   budget (OTA and comparator offset 2 mV each, Gm and delay spread, Ron spread) sums to about 0.85%; the
-  bias outputs' own spread (9.3% sigma, bias helper's tt_mm run) moves Gm and the comparator delay, which
+  bias outputs' own spread (9.3% sigma, a tt_mm run on bt_bias) moves Gm and the comparator delay, which
   the budget did not count.
 - **RESET too short for back-to-back readings.** With the plan's 40 cycles, the second and later readings
   at 10 nA ran 12 counts long at tt (wakeup.sp through d_cosim: 5044 then 5056) and about 30 counts long
@@ -258,7 +258,7 @@ showed them (bench, corner). Newest at the end of each block's list.
 - **The R2 settling figure looked at the wrong voltage.** v(iin) - v(vint) before rst falls shows only the
   charge on Cf, which resets fast (+12.5 uV after WAKE, -9.2 uV after RESET, tt). Fix: wakeup.sp also
   prints v(iin) - v(vref) there, against the level that WAKE reaches.
-- **integ.sp: the 0.9 V slope measure caught the switch-opening dip** (the integrator's helper, tt). Fix:
+- **integ.sp: the 0.9 V slope measure caught the switch-opening dip** (integ.sp runs at tt). Fix:
   `td=20n` on the slope measures.
 - **A false operating point in the integrator's AC deck** (a scratch deck, not committed): a 100 MOhm DC
   feedback path gave VINT 0.045 V and IIN 91 V. Fix: a 1 kH inductor as the DC path.

@@ -1,14 +1,14 @@
 * bt_core: baobab-tick's analog core, wiring only (not a listed cell: benches .include it).
-* Ports as in the architecture: VDD VSS VREF VTHR IIN PD RST HOLD CMP.
+* Ports as in the architecture: VDD VSS VREF VTHR IIN PD RST HOLD RNG CMP OVR.
 * The comparator sees INP = VTHR and INN = VINT: CMP rises once VINT has fallen below VTHR.
 * The OTA's output VO is joined to VINT here (design review R8): both integrator loops close through
 * this join, so the stability bench can break them between VO and VINT on the signed-off cell.
 .include bt_bias.spice
 .include bt_integrator.spice
 .include bt_comparator.spice
-.subckt bt_core VDD VSS VREF VTHR IIN PD RST HOLD CMP
+.subckt bt_core VDD VSS VREF VTHR IIN PD RST HOLD RNG CMP OVR
 xbias VDD VSS PD ib_ota ib_cmp bt_bias
-xint  VDD VSS VREF IIN vint vint RST HOLD PD ib_ota bt_integrator
+xint  VDD VSS VREF IIN vint vint RST HOLD RNG PD ib_ota OVR bt_integrator
 xcmp  VDD VSS VTHR vint CMP PD ib_cmp bt_comparator
 * Estimated wire capacitance to VSS (design review L1), until extraction replaces a drawn block's part.
 * Floorplan assumed: bias, integrator and comparator side by side in a strip about 150 um x 120 um,
@@ -28,6 +28,8 @@ cw_ibc_bus  ib_cmp VSS 12f $ bias to comparator, across the integrator, ~120 um
 cw_pd_bus   PD   VSS 20f   $ pin to all three blocks, ~200 um
 cw_rst_bus  RST  VSS 10f   $ pin to the integrator, ~100 um
 cw_hold_bus HOLD VSS 10f   $ pin to the integrator, ~100 um
+cw_rng_bus  RNG  VSS 10f   $ pin to the integrator, ~100 um
+cw_ovr_bus  OVR  VSS 10f   $ integrator's detector to the macro pin (the sequencer), ~100 um
 cw_vref_bus VREF VSS 10f   $ pin to the integrator (host source, benches give its resistance)
 cw_vthr_bus VTHR VSS 10f   $ pin to the comparator
 .ends bt_core

@@ -19,7 +19,7 @@
 * Larger units (W=2 L=8, W=4 L=8) put 7 pF on IB and did not start within the wake-up (doc/failures.md).
 * Every MOS has junction areas (one finger: AD = AS = W x 0.29 um, PD = PS = 2(W + 0.29) um).
 
-.subckt bt_integrator VDD VSS VREF IIN VINT VO RST HOLD PD IB
+.subckt bt_integrator VDD VSS VREF IIN VINT VO RST HOLD RNG PD IB OVR
 
 * ---------------------------------------------------------------- logic (VDD/VSS levels)
 * L = 0.5 um everywhere: leakage at ff 70 C stays in the pA range, speed (ns) is ample.
@@ -48,6 +48,30 @@ XID5  G2B  G2   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.121
 XID6  G2B  G2   VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; as XIE2
 XIP1  PDB  PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; PDB = !PD
 XIP2  PDB  PD   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; 2x the nfet
+* Range logic. RNG = 1 selects the high range (Cf + Cf2). GR and RNGB drive SR; EN = RNG & !PD turns
+* the high-range OTA units on; the high-range reset sections follow G1-G3 while RNG is high.
+XIG5   RNGB  RNG   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; RNGB = !RNG
+XIG6   RNGB  RNG   VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; 2x the nfet
+XIG7   GR    RNGB  VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; GR = RNG, buffered: SR's nfet gates, SRM's gate
+XIG8   GR    RNGB  VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; 2x the nfet
+XEN1   ENB   RNG   NE    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; ENB = !(RNG & PDB); two in series: 2x width
+XEN2   NE    PDB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; series nand device
+XEN3   ENB   RNG   VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; nand pull-up
+XEN4   ENB   PDB   VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; nand pull-up
+XEN5   EN    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN = RNG & !PD
+XEN6   EN    ENB   VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; 2x the nfet
+XH1A   G1H   G1    NH1   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; G1H = !(G1 & GR): gate of the high-range section S1H (pfet, on when low)
+XH1B   NH1   GR    VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; series nand device
+XH1C   G1H   G1    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; pulls S1H's gate up within ~1 ns
+XH1D   G1H   GR    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; nand pull-up
+XH2A   G2H   G2    NH2   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; G2H = !(G2 & GR): gate of the high-range section S2H (pfet, on when low)
+XH2B   NH2   GR    VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; series nand device
+XH2C   G2H   G2    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; pulls S2H's gate up within ~1 ns
+XH2D   G2H   GR    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; nand pull-up
+XH3A   G3H   G3    NH3   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; G3H = !(G3 & GR): gate of the high-range section S3H (pfet, on when low)
+XH3B   NH3   GR    VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; series nand device
+XH3C   G3H   G3    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; pulls S3H's gate up within ~1 ns
+XH3D   G3H   GR    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; nand pull-up
 
 * ---------------------------------------------------------------- bias (from IB)
 * Mirrors are built from identical unit devices (pfet W=2 L=4, nfet W=2 L=4, 8 um2 each): the kit's
@@ -153,9 +177,93 @@ XN1   N1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 W=3 L=3 AD=0.87 AS=0.87 PD=6.58
 XN2   N2   D1   VSS  VSS sky130_fd_pr__nfet_01v8 W=3 L=3 AD=0.87 AS=0.87 PD=6.58 PS=6.58  ; matched to XN1
 XN1X  D1   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; PD: mirror gates to VSS
 
+* ---------------------------------------------------------------- high-range OTA units (EN)
+* The high range (Cf + Cf2 = 10 pF, up to 10 uA) needs the OTA to deliver 10 uA (1 + C_L/C) at
+* ss_cold with margin. These units add 16 uA of tail and 16 uA of folding current a side, and a
+* folded branch of their own (P3H/P4H, N3H/N4H, N1H/N2H) sized for 8 uA at balance, so that the low
+* range's cascodes and mirror keep their 1 uA. Sink in the high range 2(3 + 16) - (4 + 16) = 18 uA
+* at tt. Every gate node here (NBH, VPFH, VPCH, VNCH, D1H) is the high range's own, with its own
+* reference diode, fed from one small copy of IB switched by EN: NB, VPF, VPC and VNC keep their
+* loads, and the references settle in a fraction of a microsecond (1-2 uA into < 1 pF).
+* With EN low: NBH, VNCH and D1H at VSS, VPFH and VPCH at VDD, the copy of IB cut: no current.
+* Units are W=4 L=1 per 1 uA (nfet and pfet): short for area and speed; their matching matters only
+* to the high range's Gm and offset.
+XPRH   PRH   IB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; copy of IB, W/L 8x a W=2 L=4 diode unit: ~1 uA reference for the high range
+XPRS   NBH   ENB   PRH   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; EN switch in the reference's drain (off: IB's load is one small gate)
+XNBH   NBH   NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range tail reference diode, 1 uA
+XNBHX  NBH   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: NBH to VSS
+XNTH1  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, 4 uA (4 units: 16 uA; tail 20 uA in all)
+XNTH2  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, 4 uA (4 units: 16 uA; tail 20 uA in all)
+XNTH3  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, 4 uA (4 units: 16 uA; tail 20 uA in all)
+XNTH4  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, 4 uA (4 units: 16 uA; tail 20 uA in all)
+XNFH   VPFH  NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 2 uA into the high-range folding diode
+XPFH   VPFH  VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding diode, 2 uA
+XPFHX  VPFH  EN    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: VPFH to VDD
+XP1H1  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, 4 uA (4 units: 16 uA a side)
+XP1H2  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, 4 uA (4 units: 16 uA a side)
+XP1H3  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, 4 uA (4 units: 16 uA a side)
+XP1H4  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, 4 uA (4 units: 16 uA a side)
+XP2H1  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, 4 uA (4 units: 16 uA a side)
+XP2H2  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, 4 uA (4 units: 16 uA a side)
+XP2H3  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, 4 uA (4 units: 16 uA a side)
+XP2H4  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, 4 uA (4 units: 16 uA a side)
+XNCH   VPCH  NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 1 uA into the high-range PMOS cascode bias
+XPCH   VPCH  VPCH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=2 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; VPCH: long diode at 1 uA, VPCH leaves the high-range folding units ~0.25 V
+XPCHX  VPCH  EN    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: VPCH to VDD
+XPNH   VNCH  VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 1 uA into the high-range NMOS cascode bias
+XNNH   VNCH  VNCH  VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; VNCH: long diode at 1 uA, VNCH leaves N1H/N2H ~0.2 V
+XNNHX  VNCH  ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: VNCH to VSS
+XP3H   D1H   VPCH  F1    VDD  sky130_fd_pr__pfet_01v8 W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range cascode, 8 uA at balance
+XP4H   VO    VPCH  F2    VDD  sky130_fd_pr__pfet_01v8 W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range output cascode; its drain on VO is ~8 fF in the low range
+XN3H   D1H   VNCH  N1H   VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range NMOS cascode
+XN4H   VO    VNCH  N2H   VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range output NMOS cascode
+XN1H   N1H   D1H   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range mirror, 8 uA at balance, up to 16 uA
+XN2H   N2H   D1H   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; matched to XN1H
+XD1HX  D1H   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: D1H to VSS
+
+* ---------------------------------------------------------------- over-range detector (OVR)
+* Trips when the OTA can no longer hold the virtual ground: its output branch is starved, i.e. the
+* input pair's M- takes all of F2's folding current. F2 then falls from VDD - 0.2..0.45 V to about
+* 0.4 V within a few percent of the sink limit (DC sweep of the sink, tt and ss_cold). Sensing F2 puts
+* nothing on IIN (no gate, no junction), needs no reference level, and serves both ranges, whose
+* folding units share F2. DET = NOR(F2, PD): no static path, nothing in PD (DET held low). Long
+* devices keep F2's extra load to a few fF and slow DET's rising edge.
+XDP1   DP    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; NOR pull-up, PD side
+XDP2   DET   F2    DP    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; NOR pull-up, F2 side: on once F2 falls ~0.5 V below VDD
+XDN1   DET   F2    VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; NOR pull-down, F2 side: weak, so DET rises once F2 is well below VDD/2..VDD
+XDN2   DET   PD    VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; NOR pull-down, PD side: DET low in PD
+XDI1   OVRB  DET   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; output buffer
+XDI2   OVRB  DET   VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; 2x the nfet
+XDI3   OVR   OVRB  VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26  ; OVR to the sequencer (about 100 um of wire)
+XDI4   OVR   OVRB  VDD   VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94  ; 2x the nfet
+
 * ---------------------------------------------------------------- feedback capacitor
 * 1 pF MIM (2 fF/um2, 0.15 um edge growth), top plate (first terminal) on IIN
 XCF   IIN VINT sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
+* Cf2: nine MIM units drawn exactly like Cf (the ratio is set by geometry), top plates on IIN,
+* bottom plates (the larger parasitic) on the switched node C2.
+XCF2a IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCF2b IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCF2c IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCF2d IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCF2e IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCF2f IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCF2g IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCF2h IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCF2i IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
+* SR: T-switch joining C2 to VINT while RNG is high. Open, its middle node X sits at VREF (SRM), and
+* SRA's nfet has its body on C2 in an isolated p-well, so C2 floats near VREF with its junctions near
+* zero bias and IIN sees Cf2 only in series with C2's own parasitic. Each side is an nfet (conducts
+* at 0.5-0.85 V) beside a pfet in VDD's n-well (0.8-1.1 V); SRB's nfet has its body at VSS. Every
+* off gate of the high range couples to a well at a rail, not to a signal (design review R12).
+* Ron C2-VINT is ~2 kOhm at 1 V, ss_cold: Ron * Cf2 ~ 20 ns against 500 ns of ramp at 10 uA.
+XSRA   C2    GR    X     C2   sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; SR, C2 side, body on C2 (isolated p-well)
+XSRAP  C2    RNGB  X     VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; SR, C2 side, pfet for the top of the swing
+XSRB   X     GR    VINT  VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; SR, VINT side, body at VSS
+XSRBP  X     RNGB  VINT  VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; SR, VINT side, pfet
+XSRM   X     GR    VREF  VDD  sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; SR open (GR low): X to VREF; carries only leakage
 
 * ---------------------------------------------------------------- T reset switch
 * nfet_01v8_lvt, each in its own isolated p-well (deep n-well tied to VDD in layout), body on the
@@ -171,5 +279,13 @@ XD1   IIN  G1D  IIN  M   sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=
 * accumulated) and D2 load VINT with ~0.3 pF.
 XD2   VINT G2B  VINT VINT sky130_fd_pr__nfet_01v8_lvt W=12 L=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58  ; half of S2
 XS3   M    G3   VREF M   sky130_fd_pr__nfet_01v8_lvt W=24 L=1 AD=6.96 AS=6.96 PD=48.58 PS=48.58  ; S3: holds m at VREF while integrating; sinks the sense current in SLEEP
+
+* High-range reset sections, closed only while RNG is high, in parallel with S1, S2, S3: pfet_01v8_lvt
+* in VDD's n-well. Ron(S1+S2) <= 2 kOhm at ss_cold over 0.85-1.1 V: the nfets S1, S2 carry the low
+* end, these the top (an nfet section would need W ~ 150 um at 1.1 V, ~40 fF of overlap on IIN alone).
+* Off (gate at VDD) their gates couple to the n-well at VDD, not to IIN or VINT (design review R12).
+XS1H   IIN   G1H   M     VDD  sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; S1H: with S2H ~1.4 kOhm at 1.1 V, ss_cold; ~8 fF on IIN in the low range
+XS2H   M     G2H   VINT  VDD  sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; S2H
+XS3H   M     G3H   VREF  VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; S3H: Ron(S1+S3) <= 5 kOhm for 10 uA in SLEEP
 
 .ends bt_integrator

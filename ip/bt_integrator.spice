@@ -188,30 +188,33 @@ XN1X  D1   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.121
 * With EN low: NBH, VNCH and D1H at VSS, VPFH and VPCH at VDD, the copy of IB cut: no current.
 * Units are W=4 L=1 per 1 uA (nfet and pfet): short for area and speed; their matching matters only
 * to the high range's Gm and offset.
-XPRH   PRH   IB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; copy of IB, W/L 8x a W=2 L=4 diode unit: ~1 uA reference for the high range
+XPRH   PRH   IB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=3 L=1 AD=0.87 AS=0.87 PD=6.58 PS=6.58  ; copy of IB, W/L 8x a W=2 L=4 diode unit: ~1 uA reference for the high range
 XPRS   NBH   ENB   PRH   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; EN switch in the reference's drain (off: IB's load is one small gate)
 XNBH   NBH   NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range tail reference diode, 1 uA
 XNBHX  NBH   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: NBH to VSS
-XNTH1  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, 4 uA (4 units: 16 uA; tail 20 uA in all)
-XNTH2  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, 4 uA (4 units: 16 uA; tail 20 uA in all)
-XNTH3  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, 4 uA (4 units: 16 uA; tail 20 uA in all)
-XNTH4  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, 4 uA (4 units: 16 uA; tail 20 uA in all)
+XNTH1  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
+XNTH2  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
+XNTH3  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
+XNTH4  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
+XNTH5  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
 XNFH   VPFH  NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 2 uA into the high-range folding diode
 XPFH   VPFH  VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding diode, 2 uA
 XPFHX  VPFH  EN    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: VPFH to VDD
-XP1H1  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, 4 uA (4 units: 16 uA a side)
-XP1H2  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, 4 uA (4 units: 16 uA a side)
-XP1H3  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, 4 uA (4 units: 16 uA a side)
-XP1H4  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, 4 uA (4 units: 16 uA a side)
-XP2H1  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, 4 uA (4 units: 16 uA a side)
-XP2H2  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, 4 uA (4 units: 16 uA a side)
-XP2H3  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, 4 uA (4 units: 16 uA a side)
-XP2H4  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, 4 uA (4 units: 16 uA a side)
+XP1H1  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
+XP1H2  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
+XP1H3  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
+XP1H4  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
+XP1H5  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
+XP2H1  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
+XP2H2  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
+XP2H3  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
+XP2H4  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
+XP2H5  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
 XNCH   VPCH  NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 1 uA into the high-range PMOS cascode bias
-XPCH   VPCH  VPCH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=2 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; VPCH: long diode at 1 uA, VPCH leaves the high-range folding units ~0.25 V
+XPCH   VPCH  VPCH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=3 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; VPCH: long diode at 1 uA, VPCH leaves the high-range folding units ~0.25 V
 XPCHX  VPCH  EN    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: VPCH to VDD
 XPNH   VNCH  VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 1 uA into the high-range NMOS cascode bias
-XNNH   VNCH  VNCH  VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; VNCH: long diode at 1 uA, VNCH leaves N1H/N2H ~0.2 V
+XNNH   VNCH  VNCH  VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; VNCH: long diode at 1 uA, VNCH leaves N1H/N2H ~0.2 V
 XNNHX  VNCH  ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: VNCH to VSS
 XP3H   D1H   VPCH  F1    VDD  sky130_fd_pr__pfet_01v8 W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range cascode, 8 uA at balance
 XP4H   VO    VPCH  F2    VDD  sky130_fd_pr__pfet_01v8 W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range output cascode; its drain on VO is ~8 fF in the low range

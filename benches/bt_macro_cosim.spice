@@ -1,8 +1,11 @@
-* bt_macro_cosim: bench wrapper of the whole macro for whole-circuit decks (convert, sweep, wakeup).
+* bt_macro_cosim: bench wrapper of the whole macro for whole-circuit decks (convert, convert_hi, sweep, wakeup, dip).
 * bt_core on transistors, and the sequencer bt_seq compiled by Verilator (make cosim) and run by
 * ngspice's d_cosim. The host side of the core's pins is bt_drive (benches/bt_drive.spice): pd, rst,
-* hold through the kit's standard-cell buffers on their own supply VDDL, cmp loaded by a
-* flip-flop's D input, vref and vthr through the host's source resistance.
+* hold and rng through the kit's standard-cell buffers on their own supply VDDL, cmp and ovr each
+* loaded by a flip-flop's D input, vref and vthr through the host's source resistance.
+* Range: the sequencer does not drive rng yet. RNGI is the host's range level (ideal logic from the
+* deck, 0 or VDDL), buffered by bt_drive to the core's RNG; OVR is the core's over-range flag at the
+* core's pin (VDD levels, no bridge: the sequencer has no input for it yet).
 * The 100 MHz clock is a digital oscillator (d_osc, 50% duty) inside this wrapper: it reaches only
 * the sequencer, so no analog node carries it (bt_drive says why).
 * Bridges: req, rst_n and the comparator into the sequencer at vdd/2; pd, rst and
@@ -12,13 +15,13 @@
 * The code, valid, ovf and busy come out at 0/1 V for measurement, the code also as one node CODE
 * (volts = counts). Bridge and d_cosim delays are 10 ps, the bridge's edges 0.1 ns into the buffers:
 * the gate delays and edges that reach the core are the standard cells' own.
-* Ports: VDD (analog) VDDL (standard cells) VSS VREF VTHR (the host's ideal levels) IIN RSTN REQ
-* | PD RST HOLD CMP (the core's pins) CODE VALID OVF BUSY.
+* Ports: VDD (analog) VDDL (standard cells) VSS VREF VTHR (the host's ideal levels) IIN RSTN REQ RNGI
+* | PD RST HOLD CMP OVR (the core's pins) CODE VALID OVF BUSY.
 .include ../ip/bt_core.spice
 .include bt_drive.spice
-.subckt bt_macro_cosim VDD VDDL VSS VREF VTHR IIN RSTN REQ PD RST HOLD CMP CODE VALID OVF BUSY
-xcore VDD VSS vref_c vthr_c IIN PD RST HOLD CMP bt_core
-xdrv  VDDL VSS pd_i rst_i hold_i VREF VTHR PD RST HOLD CMP vref_c vthr_c bt_drive
+.subckt bt_macro_cosim VDD VDDL VSS VREF VTHR IIN RSTN REQ RNGI PD RST HOLD CMP OVR CODE VALID OVF BUSY
+xcore VDD VSS vref_c vthr_c IIN PD RST HOLD rng CMP OVR bt_core
+xdrv  VDDL VSS pd_i rst_i hold_i RNGI VREF VTHR PD RST HOLD rng CMP OVR vref_c vthr_c bt_drive
 aadc [CMP REQ RSTN] [cmp_d req_d rstn_d] bt_adc
 vosc  osc_c VSS 0.5
 aosc  osc_c clk_d bt_osc

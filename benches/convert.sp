@@ -19,10 +19,12 @@ vthr vthr 0 {vthr}
 * rst_n low from the start (every sequencer flop resets to 0: SLEEP), released at 50 ns
 vrstn rstn 0 PWL(0 0 50n 0 50.1n {vdd})
 vreq  req  0 PWL(0 0 100n 0 100.1n {vdd})
+* low range (Cf alone): the host holds rng at 0 through its buffer (bt_macro_cosim's RNGI)
+vrng  rngi 0 0
 iin  0 iin 1u
 cs   iin vref 2p
 rs   iin vref 1G
-xm vdd vddl 0 vref vthr iin rstn req pd rst hold cmp code valid ovf busy bt_macro_cosim
+xm vdd vddl 0 vref vthr iin rstn req rngi pd rst hold cmp ovr code valid ovf busy bt_macro_cosim
 .save i(vdd) v(vdd) v(rst) v(cmp) v(code) v(valid)
 
 .control

@@ -1,5 +1,6 @@
 * integ - bt_integrator block bench: ramp slope, offset, supply, reset settling, power-down, leakage
 * Each instance has its own supply source. Bias: an ideal 250 nA sink on IB (0 while PD is high).
+* Low range throughout: RNG tied low (lo) on every instance; OVR left to its own node (ovra, ...).
 * Sense mirror: a current source from VSS into IIN, 2 pF and 1 GOhm from IIN to VREF; the input
 * current returns through VSS, never VDD. CL = 50 fF on VINT stands for the comparator input.
 * Times (instance XA, 1 uA):  0-1 us RESET (rst=1 hold=0); 1 us INTEG (rst falls, t = 0 of the ramp);
@@ -28,7 +29,7 @@ VL0  lo   0 0
 
 * ---- XA: 1 uA, reset / integrate / reset / sleep
 VDDA vdda 0 {vdd}
-XA   vdda 0 vref iina vinta vinta rsta pda pda iba bt_integrator
+XA   vdda 0 vref iina vinta vinta rsta pda lo pda iba ovra bt_integrator
 IBA  iba 0 PWL(0 250n 2.7u 250n 2.701u 0)
 IINA 0 iina 1u
 CINA iina vref 2p
@@ -39,7 +40,7 @@ VPA  pda  0 PWL(0 0 2.7u 0 2.701u {vdd})        ; HOLD rises with PD (SLEEP)
 
 * ---- XB: 100 nA
 VDDB vddb 0 {vdd}
-XB   vddb 0 vref iinb vintb vintb rstb lo lo ibb bt_integrator
+XB   vddb 0 vref iinb vintb vintb rstb lo lo lo ibb ovrb bt_integrator
 IBB  ibb 0 250n
 IINB 0 iinb 100n
 CINB iinb vref 2p
@@ -49,7 +50,7 @@ VRB  rstb 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
 
 * ---- XS: 1 uA with a step to 0.5 uA at 1.2 us
 VDDS vdds 0 {vdd}
-XS   vdds 0 vref iins vints vints rsts lo lo ibs bt_integrator
+XS   vdds 0 vref iins vints vints rsts lo lo lo ibs ovrs bt_integrator
 IBS  ibs 0 250n
 IINS 0 iins PWL(0 1u 1.2u 1u 1.201u 0.5u)
 CINS iins vref 2p
@@ -63,7 +64,7 @@ VCR  cr 0 PWL(0 0 10u 10)
 
 * ---- XL: leakage into IIN, switch open, OTA powered down
 VDDL vddl 0 {vdd}
-XL   vddl 0 vref iinl vintl vintl lo lo hi ibl bt_integrator
+XL   vddl 0 vref iinl vintl vintl lo lo lo hi ibl ovrl bt_integrator
 IBL  ibl 0 0
 VLK  iinl 0 {vref + 0.02}
 VW   vintl 0 0.7

@@ -16,11 +16,13 @@ vthrh vthrh 0 {vthr}
 vpd pdi 0 0
 vhold holdi 0 0
 vrst rsti 0 0
+* low range (Cf alone): the host holds rng at 0 through its buffer (bt_drive)
+vrng rngi 0 0
 viin  iin  0 {vref+0.04}
 vvint vint 0 {vref}
-* host side: standard-cell buffers on vddl, the flop load on cmp, 1 kOhm in vref and vthr (bt_drive)
-xdrv vddl 0 pdi rsti holdi vrefh vthrh pd rst hold cmp vref vthr bt_drive
-xcore vdd 0 vref vthr iin pd rst hold cmp bt_core
+* host side: standard-cell buffers on vddl, the flop loads on cmp and ovr, 1 kOhm in vref and vthr (bt_drive)
+xdrv vddl 0 pdi rsti holdi rngi vrefh vthrh pd rst hold rng cmp ovr vref vthr bt_drive
+xcore vdd 0 vref vthr iin pd rst hold rng cmp ovr bt_core
 * vint is the integrator's output: drive it through the core's inner node.
 vtie vint xcore.vint 0
 

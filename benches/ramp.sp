@@ -19,14 +19,16 @@ vthrh vthrh 0 {vthr}
 vpd pdi 0 PWL(0 {vdd} 0.1u {vdd} 0.1001u 0)
 vhold holdi 0 PWL(0 {vdd} 3.1u {vdd} 3.1001u 0)
 vrst rsti 0 PWL(0 {vdd} 6.1u {vdd} 6.1001u 0)
+* low range (Cf alone): the host holds rng at 0 through its buffer (bt_drive)
+vrng rngi 0 0
 * sense mirror
 iin  0 iin {iin_val}
 .save v(vdd) v(rst) v(cmp)
 cs   iin vrefh 2p
 rs   iin vrefh 1G
-* host side: standard-cell buffers on vddl, the flop load on cmp, 1 kOhm in vref and vthr (bt_drive)
-xdrv vddl 0 pdi rsti holdi vrefh vthrh pd rst hold cmp vref vthr bt_drive
-xcore vdd 0 vref vthr iin pd rst hold cmp bt_core
+* host side: standard-cell buffers on vddl, the flop loads on cmp and ovr, 1 kOhm in vref and vthr (bt_drive)
+xdrv vddl 0 pdi rsti holdi rngi vrefh vthrh pd rst hold rng cmp ovr vref vthr bt_drive
+xcore vdd 0 vref vthr iin pd rst hold rng cmp ovr bt_core
 
 .control
 set num_threads=1

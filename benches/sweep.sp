@@ -17,10 +17,12 @@ vref vref 0 {vref}
 vthr vthr 0 {vthr}
 vrstn rstn 0 PWL(0 0 50n 0 50.1n {vdd})
 vreq  req  0 PWL(0 0 100n 0 100.1n {vdd})
+* low range (Cf alone): the host holds rng at 0 through its buffer (bt_macro_cosim's RNGI)
+vrng  rngi 0 0
 iin  0 iin {iin_val}
 cs   iin vref 2p
 rs   iin vref 1G
-xm vdd vddl 0 vref vthr iin rstn req pd rst hold cmp code valid ovf busy bt_macro_cosim
+xm vdd vddl 0 vref vthr iin rstn req rngi pd rst hold cmp ovr code valid ovf busy bt_macro_cosim
 .save v(vdd) v(rst) v(cmp) v(code) v(valid)
 
 .control

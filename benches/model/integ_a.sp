@@ -22,13 +22,15 @@ vthrh vthrh 0 {vthr}
 vpd   pdi   0 PWL(0 {vdd} 0.1u {vdd} 0.1001u 0)
 vhold holdi 0 PWL(0 {vdd} 3.1u {vdd} 3.1001u 0)
 vrst  rsti  0 PWL(0 {vdd} 6.1u {vdd} 6.1001u 0)
+* low range (Cf alone): the host holds rng at 0 through its buffer (bt_drive)
+vrng  rngi  0 0
 
 * XA: 1 uA (1 V/us)
 iina 0 iina 1u
 csa  iina vrefh 2p
 rsa  iina vrefh 1G
-xda  vddl 0 pdi rsti holdi vrefh vthrh pda rsta holda cmpa vrefa vthra bt_drive
-xa   vdd 0 vrefa vthra iina pda rsta holda cmpa bt_core
+xda  vddl 0 pdi rsti holdi rngi vrefh vthrh pda rsta holda rnga cmpa ovra vrefa vthra bt_drive
+xa   vdd 0 vrefa vthra iina pda rsta holda rnga cmpa ovra bt_core
 
 .control
 set num_threads=1

@@ -22,13 +22,15 @@ vthrh vthrh 0 {vthr}
 vpd   pdi   0 PWL(0 {vdd} 0.1u {vdd} 0.1001u 0)
 vhold holdi 0 PWL(0 {vdd} 3.1u {vdd} 3.1001u 0)
 vrst  rsti  0 PWL(0 {vdd} 6.1u {vdd} 6.1001u 0)
+* low range (Cf alone): the host holds rng at 0 through its buffer (bt_drive)
+vrng  rngi  0 0
 
 * XB: 100 nA (0.1 V/us)
 iinb 0 iinb 100n
 csb  iinb vrefh 2p
 rsb  iinb vrefh 1G
-xdb  vddl 0 pdi rsti holdi vrefh vthrh pdb rstb holdb cmpb vrefb vthrb bt_drive
-xb   vdd 0 vrefb vthrb iinb pdb rstb holdb cmpb bt_core
+xdb  vddl 0 pdi rsti holdi rngi vrefh vthrh pdb rstb holdb rngb cmpb ovrb vrefb vthrb bt_drive
+xb   vdd 0 vrefb vthrb iinb pdb rstb holdb rngb cmpb ovrb bt_core
 
 .control
 set num_threads=1

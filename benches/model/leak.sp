@@ -16,10 +16,12 @@ vthrh vthrh 0 {vthr}
 vpd   pdi   0 0
 vhold holdi 0 0
 vrst  rsti  0 0
+* low range (Cf alone): the host holds rng at 0 through its buffer (bt_drive)
+vrng  rngi  0 0
 viin  iin   0 {vref+0.04}
 vvint vint  0 {vref}
-xdrv  vddl 0 pdi rsti holdi vrefh vthrh pd rst hold cmp vref vthr bt_drive
-xcore vdd 0 vref vthr iin pd rst hold cmp bt_core
+xdrv  vddl 0 pdi rsti holdi rngi vrefh vthrh pd rst hold rng cmp ovr vref vthr bt_drive
+xcore vdd 0 vref vthr iin pd rst hold rng cmp ovr bt_core
 vtie  vint xcore.vint 0
 
 .control

@@ -19,11 +19,13 @@ vthrh vthrh 0 {vthr}
 vpd   pdi   0 0
 vhold holdi 0 0
 vrst  rsti  0 {vdd}
+* low range (Cf alone): the host holds rng at 0 through its buffer (bt_drive)
+vrng  rngi  0 0
 iin   0 iin dc 0 ac 1
 cs    iin vrefh 2p
 rs    iin vrefh 1G
-xdrv  vddl 0 pdi rsti holdi vrefh vthrh pd rst hold cmp vref vthr bt_drive
-xcore vdd 0 vref vthr iin pd rst hold cmp bt_core
+xdrv  vddl 0 pdi rsti holdi rngi vrefh vthrh pd rst hold rng cmp ovr vref vthr bt_drive
+xcore vdd 0 vref vthr iin pd rst hold rng cmp ovr bt_core
 
 .control
 set num_threads=1

@@ -344,7 +344,6 @@ foreach row $rows {
     }
     incr r
 }
-# F2's jumper to channel 8 lands on an F2 track there (the detector's gates)
 for {set c 0} {$c <= $nrows} {incr c} {
     if {[info exists ORDER($c)]} {
         set TR($c) $ORDER($c)
@@ -583,7 +582,9 @@ lappend XS(3,IIN) $xl; lappend XS(5,IIN) $xl
 
 # ---------------------------------------------------------------- the feedback capacitor array
 # Ten units of the one generator cell at pitch PX x PY (MGAP between bottom plates everywhere);
-# the bottom row's plates start 0.4 um above the C2 track.
+# the bottom row's plates start 0.4 um above the C2 track. Extracted (signoff run
+# signoff/bt_integrator.toml, C only, 2026-12-23): IIN-VINT 46.4 fF beside Cf (43.9 fF of it the
+# MIM cell's own), VINT-C2 3.3 fF, C2 92 fF of wiring to the rails and X.
 set my [expr {$yc + $TW/2 + 0.4}]
 set oy [expr {$my - $m3y1}]
 for {set j 0} {$j < $NY} {incr j} {set CYM($j) [expr {$oy + $j*$PY}]}

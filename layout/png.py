@@ -13,7 +13,7 @@ import sys
 import klayout.lay as lay
 
 # image size (pixels) for each drawn cell, about its aspect ratio
-SIZES = {"bt_integrator": (800, 1000), "bt_comparator": (660, 900)}
+SIZES = {"bt_integrator": (1000, 680), "bt_comparator": (660, 900)}
 if len(sys.argv) != 2 or sys.argv[1] not in SIZES:
     sys.exit("usage: png.py CELL, CELL one of " + ", ".join(SIZES))
 cell = sys.argv[1]

@@ -16,7 +16,11 @@
 * takes its output current. C = Im(Y)/(2 pi f) at 100 kHz, Y the AC current the source delivers;
 * the figure stands only where 1 MHz gives the same C within 0.5%, i.e. the node is a capacitance.
 * The share of the high-range parts is C minus the same deck's C on the landed low-range cell (commit
-* 1539c8b, the cell before the high range; table below), at the corner the deck runs at.
+* 1539c8b, the cell before the high range; table below), at the corner the deck runs at. The deck
+* picks that corner's row by what it measures itself: v(vdd), a lone MIM's C (cap corner), an nfet's
+* current at fixed bias (process) and a resistor with tc1 (temperature); and the schematic or the
+* extracted row by Cf as the cell shows it (copy XQF). It prints the row it used ("baseline: ...");
+* where no row matches (a crossing corner, say) it prints no hi_parts_load_ff.
 * Figures: ron_lo_kohm (worst of S1+S2 and S1+S3 at 1 uA), drop_lo_mv, ron_hi_kohm (S1+S2 with RNG
 *   high at 10 uA), ron_hi_s3_kohm (S1+S3 with RNG high), drop_hi_mv (S1+S2 at 10 uA), drop_hi_s3_mv,
 *   drop_mv (worst of drop_lo_mv and drop_hi_mv: both bounded by 20 mV), ron_kohm (the low range's,
@@ -90,7 +94,7 @@ VFT  ft 0 1
 set num_threads=1
 let ok = 1
 * ---- part 1
-save v(vx) v(iina) v(iinb) v(iinc) v(iind) v(vdd) v(xqi3.c2) i(vfnd) i(vft) i(vfc)
+save v(vx) v(iina) v(iinb) v(iinc) v(iind) v(vdd) i(vfnd) i(vft) i(vfc)
 save i(vqi1) i(vqi2) i(vqi3) i(vqv1) i(vqv2) i(vqv3) i(vqf)
 dc VX 0.85 1.1 0.05
 let da = v(iina) - v(vx)
@@ -141,8 +145,6 @@ set opp = $curplot
 let vsup = v(vdd)
 let ifn_ua = -i(vfnd) * 1e6
 let rft_ohm = 1 / i(vft) * -1
-let vc2 = v(xqi3.c2)
-echo "c2 floats at $&vc2 V (RNG low, IIN at 1.0 V)"
 ac dec 1 100k 1meg
 let w = 2 * pi * real(frequency)
 let cfp_ff = imag(-i(vfc)) / w * 1e15
@@ -229,7 +231,13 @@ if (found = 1) & (cok = 1)
   let dl[3] = c_vint_ff_0p50 - bsel[7]
   let dl[4] = c_vint_ff_0p75 - bsel[8]
   let dl[5] = c_vint_ff_1p00 - bsel[9]
-  echo "added to C(IIN) at 0.5, 0.75, 1.0 V: $&dl[0] $&dl[1] $&dl[2] fF; to C(VINT): $&dl[3] $&dl[4] $&dl[5] fF"
+  let d0 = dl[0]
+  let d1 = dl[1]
+  let d2 = dl[2]
+  let d3 = dl[3]
+  let d4 = dl[4]
+  let d5 = dl[5]
+  echo "added to C(IIN) at 0.5, 0.75, 1.0 V: $&d0 $&d1 $&d2 fF; to C(VINT): $&d3 $&d4 $&d5 fF"
   let hi_parts_load_ff = vecmax(dl)
   echo "hi_parts_load_ff = $&hi_parts_load_ff"
 else

@@ -87,6 +87,14 @@ XPAa  NB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.5
 XPAb  NB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; XPA unit
 XPAc  NB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; XPA unit
 XPAd  NB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; XPA unit
+* Start-up kick on NB while HOLD is high (SLEEP and the first 300 cycles of WAKE): ~2 uA more into
+* the tail reference, so that NB, and VPF from it, come up within the hold time at ss_cold with the
+* drawn wiring. Extracted, NB and VPF came up 0.5-1 us later than on the schematic, the OTA was still
+* starved when hold fell, and v(iin) peaked at 1.44 V and had not settled by the rst edge (ramp at
+* 1 uA, ss_cold, 62 ns early; doc/failures.md). Off while HOLD is low, so no reading sees it; in PD
+* IB is at VDD and it carries nothing.
+XPK1   PK    IB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; short copy of IB (~2 uA); 1 um2 of gate on IB
+XPK2   NB    HOLDB PK    VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; on while HOLD is high
 * tail reference diode: 2 nfet units at 250 nA each (2:16 with the tail, ratio sigma ~1.6%)
 XNBa  NB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; tail reference diode, unit 1 of 2
 XNBb  NB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; tail reference diode, unit 2 of 2
@@ -256,13 +264,16 @@ XCF2g IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCF2h IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCF2i IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
-* SR: T-switch joining C2 to VINT while RNG is high. Open, its middle node X sits at VREF (SRM), and
-* SRA's nfet has its body on C2 in an isolated p-well, so C2 floats near VREF with its junctions near
-* zero bias and IIN sees Cf2 only in series with C2's own parasitic. Each side is an nfet (conducts
-* at 0.5-0.85 V) beside a pfet in VDD's n-well (0.8-1.1 V); SRB's nfet has its body at VSS. Every
-* off gate of the high range couples to a well at a rail, not to a signal (design review R12).
+* SR: T-switch joining C2 to VINT while RNG is high. Open, its middle node X sits at VREF (SRM)
+* and C2 floats: IIN sees Cf2 only in series with C2's own parasitic. Every junction on C2 is
+* reverse-biased or at zero bias in every state: SRA's body is X (isolated p-well), not C2, and
+* SRAP's n-well is at VDD. With the body on C2 (the first cut), C2's only DC path in the low range
+* was its body diode to X; a C2 left above X by the operating point drew ~90 nA through Cf2 and the
+* 1 uA ramp at ss_cold came 62 ns early (doc/failures.md). Each side is an nfet (conducts at
+* 0.5-0.85 V) beside a pfet in VDD's n-well (0.8-1.1 V); SRB's nfet has its body at VSS. Every off
+* gate of the high range couples to a well at a rail or at X, not to a signal (design review R12).
 * Ron C2-VINT is ~2 kOhm at 1 V, ss_cold: Ron * Cf2 ~ 20 ns against 500 ns of ramp at 10 uA.
-XSRA   C2    GR    X     C2   sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; SR, C2 side, body on C2 (isolated p-well)
+XSRA   C2    GR    X     X    sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; SR, C2 side, body on X (isolated p-well): C2's junctions never forward
 XSRAP  C2    RNGB  X     VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; SR, C2 side, pfet for the top of the swing
 XSRB   X     GR    VINT  VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; SR, VINT side, body at VSS
 XSRBP  X     RNGB  VINT  VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; SR, VINT side, pfet

@@ -14,7 +14,7 @@
 #   SW reset switches and SR in one deep n-well (tied to VDD), left to right: S3, S1, D1 in the
 #      p-well M; the high-range sections S1H, S3H, S2H (pfet_01v8_lvt) in an n-well strip (VDD);
 #      S2, D2 in the p-well VINT; SRB in a p-well at VSS; SRBP, SRM, SRAP in an n-well strip;
-#      SRA in the p-well C2 (each body as in the netlist). Gates (clocked) leave downwards; IIN,
+#      SRA in the p-well X (each body as in the netlist). Gates (clocked) leave downwards; IIN,
 #      M, VINT, X, C2 upwards. The row ends under the capacitor array: VINT reaches Cf's bottom
 #      plate and C2 its neighbour's by straps straight up from channel 3
 #   PA, PB input pair, 4 + 4 units in common centroid (ABBA over ABBA, a dummy at each end), 4
@@ -121,7 +121,7 @@ lappend rows {SW up {
   {GAP 1.065}
   {XSRBP pl 4 0.35 2 X RNGB VINT} {XSRM pl 1 0.35 1 X GR VREF} {XSRAP pl 4 0.35 2 X RNGB C2}
   {GAP 1.065}
-  {XSRA nl 4 0.5 1 C2 GR X C2}}}
+  {XSRA nl 4 0.5 1 C2 GR X X}}}
 # input pair and tail: both rows face each other over channel 4, which takes every source and drain
 # (T, F1, F2 and nothing else of the OTA), so T lives in one channel. Pair 4 + 4 in common centroid,
 # ABBA over ABBA with a dummy at each end (the columns of both rows carry the same nets, so the two
@@ -184,6 +184,7 @@ lappend rows [list PM up [list \
   {XDI4 p 1.68 0.5 1 OVR OVRB VDD} \
   "XPAa $PA" "XPBa $PB" "XPAb $PA" "XPAc $PA" "XPBb $PB" "XPAd $PA" \
   "XPC p $U VNC IB VDD" {XPRH p 3 1 1 PRH IB VDD} {XPRS p 2 0.5 1 NBH ENB PRH} \
+  {XPK1 p 2 0.5 1 PK IB VDD} {XPK2 p 2 0.5 1 NB HOLDB PK} \
   {XPPa p 0.42 8 1 VPC VPC PP1} {XPPb p 0.42 8 1 PP1 VPC PP2} {XPPc p 0.42 8 1 PP2 VPC VDD} \
   {XPBX p 0.42 0.5 1 IB PDB VDD} {XPFX p 0.42 0.5 1 VPF PDB VDD} {XPPX p 0.42 0.5 1 VPC PDB VDD} \
   {XPFH p 4 1 2 VDD VPFH VPFH} {XPFHX p 0.42 0.5 1 VPFH EN VDD} {XPNH p 4 1 1 VNCH VPFH VDD} \

@@ -312,3 +312,28 @@ showed them (bench, corner). Newest at the end of each block's list.
 - **The comparator noise deck took its operating point with pd at its PWL value at t = 0 (vdd)**, so the
   comparator was off (gain 1e-10). Fix: `dc 0` on pd, the noise taken at the preamp output with INN at vthr.
 - **The model's integ.sp stopped at 10.8 us**, before the 100 nA ramp reached vthr. Fix: 12.5 us.
+
+## High range and over-range detector
+- **The high range's reference came out at 2.1 uA instead of 1 uA** (op at tt, schematic, 2026-12-23):
+  the copy of IB was W=2 L=0.5, whose short-channel threshold gave twice the W/L ratio's current, and
+  every high-range unit ran at twice its size. Fix: W=3 L=1 (0.86 uA at tt).
+- **With a tail-limited high range the detector never tripped** (RESET, DC sweep to 30 uA, tt,
+  2026-12-23): with five folding units a side and four tail units, the sink was set by the tail
+  (M- takes all of it) while the folding sources still fed the output branch, so F2 never fell.
+  Fix: five tail units too, so the high range is folding-limited like the low range (I_fold < I_tail)
+  and F2 collapses at the sink limit: trip in RESET 17.5 / 18.5 / 20 uA (ss_cold / tt / ff_hot).
+- **Body of SR's C2-side nfet on C2 left C2's level to its body diode** (first cut): in the low range C2's
+  only DC path was SRA's body diode to X; the operating point left C2 where gmin put it. Fix: the body on
+  X (every junction on C2 reverse-biased or at zero). It was not the cause of the failure below.
+- **The low range's 1 uA ramp came 62-95 ns early at ss_cold, extracted** (ramp, ss_cold, signoff sim,
+  2026-12-23: lin_err_pct 3.96%, then 6.41%; schematic 0.09%): NB and VPF came up 0.5-1 us later than on
+  the schematic with the new drawing's wiring, the OTA was still starved when hold fell at 3.1 us,
+  v(iin) peaked at 1.44 V and was 78 mV high at the rst edge (OVR high). Fix: a start-up kick on NB
+  while HOLD is high (a short copy of IB, ~2 uA, off in every reading): lin_err_pct 0.203% at ss_cold,
+  extracted; wakeup at ss_cold code_step 0 with peak v(iin) 1.024 V (was 1.36 V in the landed design).
+- **hi_parts_load missed on IIN, attempt 1** (switch, tt, extracted, 2026-12-23): the high-range parts
+  add 125 fF to IIN with RNG low (38 fF to VINT) against 50 fF. Cause: IIN sees Cf2 in series with C2's
+  capacitance to ground, and C2's nine MIM bottom plates alone carry ~84 fF to VSS (met3 over
+  substrate, 12.4 aF/um2 and 41 aF/um of fringe in Magic's sky130A extraction), with SR's junctions
+  and gates beside. No shield helps: one under C2 tied to VSS adds to it, to IIN moves the same
+  capacitance onto IIN, to VINT puts it across Cf. Open: stands in signoff/pending with this figure.

@@ -187,16 +187,18 @@ XN1X  D1   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.121
 
 * ---------------------------------------------------------------- high-range OTA units (EN)
 * The high range (Cf + Cf2 = 10 pF, up to 10 uA) needs the OTA to deliver 10 uA (1 + C_L/C) at
-* ss_cold with margin. These units add 16 uA of tail and 16 uA of folding current a side, and a
-* folded branch of their own (P3H/P4H, N3H/N4H, N1H/N2H) sized for 8 uA at balance, so that the low
-* range's cascodes and mirror keep their 1 uA. Sink in the high range 2(3 + 16) - (4 + 16) = 18 uA
-* at tt. Every gate node here (NBH, VPFH, VPCH, VNCH, D1H) is the high range's own, with its own
+* ss_cold with margin. These units add ~17.5 uA of tail (5 units) and ~17 uA of folding current a
+* side (5 units) at tt, and a folded branch of their own (P3H/P4H, N3H/N4H, N1H/N2H) sized for about
+* 8 uA at balance, so that the low range's cascodes and mirror keep their 1 uA. The folding current
+* stays below the tail's (I_fold < I_tail, as in the low range), so the sink is folding-limited and
+* the detector sees its limit on F2: sink in RESET 17.5 / 18.5 / 20 uA at ss_cold / tt / ff_hot
+* (DC sweep, schematic, 2026-12-23). Every gate node here (NBH, VPFH, VPCH, VNCH, D1H) is the high range's own, with its own
 * reference diode, fed from one small copy of IB switched by EN: NB, VPF, VPC and VNC keep their
 * loads, and the references settle in a fraction of a microsecond (1-2 uA into < 1 pF).
 * With EN low: NBH, VNCH and D1H at VSS, VPFH and VPCH at VDD, the copy of IB cut: no current.
-* Units are W=4 L=1 per 1 uA (nfet and pfet): short for area and speed; their matching matters only
-* to the high range's Gm and offset.
-XPRH   PRH   IB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=3 L=1 AD=0.87 AS=0.87 PD=6.58 PS=6.58  ; copy of IB, W/L 8x a W=2 L=4 diode unit: ~1 uA reference for the high range
+* Units are W=4 L=1 per ~0.9 uA at tt (nfet and pfet): short for area and speed; their matching
+* matters only to the high range's Gm and offset.
+XPRH   PRH   IB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=3 L=1 AD=0.87 AS=0.87 PD=6.58 PS=6.58  ; copy of IB, W/L 6x a W=2 L=4 diode unit: 0.86 uA at tt (W=2 L=0.5 gave 2.1 uA: short-channel Vt)
 XPRS   NBH   ENB   PRH   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; EN switch in the reference's drain (off: IB's load is one small gate)
 XNBH   NBH   NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range tail reference diode, 1 uA
 XNBHX  NBH   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: NBH to VSS
@@ -239,6 +241,9 @@ XD1HX  D1H   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=
 * nothing on IIN (no gate, no junction), needs no reference level, and serves both ranges, whose
 * folding units share F2. DET = NOR(F2, PD): no static path, nothing in PD (DET held low). Long
 * devices keep F2's extra load to a few fF and slow DET's rising edge.
+* Known defect (detector bench, schematic, 2026-12-23): in the high range in RESET above ~2.2x full
+* scale (tt) VO rises to ~1.95 V, XP4H conducts backwards into F2 and lifts it, and OVR falls again
+* (it returns in INTEG ~370 ns after the rst edge); near the trip DET's NOR draws up to 0.33 uA.
 XDP1   DP    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; NOR pull-up, PD side
 XDP2   DET   F2    DP    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; NOR pull-up, F2 side: on once F2 falls ~0.5 V below VDD
 XDN1   DET   F2    VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; NOR pull-down, F2 side: weak, so DET rises once F2 is well below VDD/2..VDD
@@ -268,8 +273,7 @@ XCF2i IIN C2 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 * and C2 floats: IIN sees Cf2 only in series with C2's own parasitic. Every junction on C2 is
 * reverse-biased or at zero bias in every state: SRA's body is X (isolated p-well), not C2, and
 * SRAP's n-well is at VDD. With the body on C2 (the first cut), C2's only DC path in the low range
-* was its body diode to X; a C2 left above X by the operating point drew ~90 nA through Cf2 and the
-* 1 uA ramp at ss_cold came 62 ns early (doc/failures.md). Each side is an nfet (conducts at
+* was its body diode to X, forward-biased by whatever the operating point left on C2. Each side is an nfet (conducts at
 * 0.5-0.85 V) beside a pfet in VDD's n-well (0.8-1.1 V); SRB's nfet has its body at VSS. Every off
 * gate of the high range couples to a well at a rail or at X, not to a signal (design review R12).
 * Ron C2-VINT is ~2 kOhm at 1 V, ss_cold: Ron * Cf2 ~ 20 ns against 500 ns of ramp at 10 uA.

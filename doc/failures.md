@@ -337,3 +337,9 @@ showed them (bench, corner). Newest at the end of each block's list.
   substrate, 12.4 aF/um2 and 41 aF/um of fringe in Magic's sky130A extraction), with SR's junctions
   and gates beside. No shield helps: one under C2 tied to VSS adds to it, to IIN moves the same
   capacitance onto IIN, to VINT puts it across Cf. Open: stands in signoff/pending with this figure.
+- **The detector lets go in the high range's RESET above ~2.2x full scale** (detector bench, schematic,
+  tt / ss_cold / ff_hot, 2026-12-23): OVR is high only from 1.84-2.2x (tt), 1.48-1.9x (ss_cold) and
+  2.33-3.7x (ff_hot); above that VO rises to ~1.95 V and XP4H (gate VPCH) conducts backwards from VO
+  into F2, which lifts F2 and clears DET; OVR comes back in INTEG ~370 ns after the rst edge. Near the
+  trip, with F2 part-way down, DET's NOR conducts through both sides and draws up to 0.33 uA against
+  the 0.2 uA budget. Not fixed: signoff/pending.

@@ -197,41 +197,78 @@ XN1X  D1   PD   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.121
 * loads, and the references settle in a fraction of a microsecond (1-2 uA into < 1 pF).
 * With EN low: NBH, VNCH and D1H at VSS, VPFH and VPCH at VDD, the copy of IB cut: no current.
 * Units are W=4 L=1 per ~0.9 uA at tt (nfet and pfet): short for area and speed; their matching
-* matters only to the high range's Gm and offset.
+* matters only to the high range's Gm and offset. Each device is written as its drawn fingers: the
+* kit's models are binned by finger width (a bin edge at W = 7 um), so a mirror's diode and its
+* copies have fingers in one bin (W=4 for the NBH mirrors, W=8 for the VPFH mirror). With XPFH
+* drawn as two W=4 fingers beside W=8 folding fingers, the extracted cell's folding current fell
+* short of the 10 uA sink at ss_cold (stability, int05_hi, 2026-12-23); XPNH (W=4, the cascode
+* bias) is the one copy outside its diode's bin, where 10-20% of current does not matter.
 XPRH   PRH   IB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=3 L=1 AD=0.87 AS=0.87 PD=6.58 PS=6.58  ; copy of IB, W/L 6x a W=2 L=4 diode unit: 0.86 uA at tt (W=2 L=0.5 gave 2.1 uA: short-channel Vt)
 XPRS   NBH   ENB   PRH   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; EN switch in the reference's drain (off: IB's load is one small gate)
 XNBH   NBH   NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range tail reference diode, 1 uA
 XNBHX  NBH   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: NBH to VSS
-XNTH1  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
-XNTH2  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
-XNTH3  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
-XNTH4  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
-XNTH5  T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all)
-XNFH   VPFH  NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 2 uA into the high-range folding diode
-XPFH   VPFH  VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding diode, 2 uA
+XNTH1a T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all); drawn as 4 fingers of W=4
+XNTH1b T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XNTH1
+XNTH1c T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger c of XNTH1
+XNTH1d T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger d of XNTH1
+XNTH2a T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all); drawn as 4 fingers of W=4
+XNTH2b T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XNTH2
+XNTH2c T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger c of XNTH2
+XNTH2d T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger d of XNTH2
+XNTH3a T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all); drawn as 4 fingers of W=4
+XNTH3b T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XNTH3
+XNTH3c T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger c of XNTH3
+XNTH3d T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger d of XNTH3
+XNTH4a T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all); drawn as 4 fingers of W=4
+XNTH4b T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XNTH4
+XNTH4c T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger c of XNTH4
+XNTH4d T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger d of XNTH4
+XNTH5a T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range tail unit, ~3.5 uA at tt (5 units; tail ~21.5 uA in all); drawn as 4 fingers of W=4
+XNTH5b T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XNTH5
+XNTH5c T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger c of XNTH5
+XNTH5d T     NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger d of XNTH5
+XNFHa  VPFH  NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 2 uA into the high-range folding diode; drawn as 2 fingers of W=4
+XNFHb  VPFH  NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XNFH
+XPFH   VPFH  VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding diode, 2 uA; one finger of W=8, the model bin (W >= 7 um) of the folding units' fingers
 XPFHX  VPFH  EN    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: VPFH to VDD
-XP1H1  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
-XP1H2  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
-XP1H3  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
-XP1H4  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
-XP1H5  F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side)
-XP2H1  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
-XP2H2  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
-XP2H3  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
-XP2H4  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
-XP2H5  F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side)
+XP1H1a F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP1H1b F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP1H1
+XP1H2a F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP1H2b F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP1H2
+XP1H3a F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP1H3b F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP1H3
+XP1H4a F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP1H4b F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP1H4
+XP1H5a F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F1, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP1H5b F1    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP1H5
+XP2H1a F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP2H1b F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP2H1
+XP2H2a F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP2H2b F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP2H2
+XP2H3a F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP2H3b F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP2H3
+XP2H4a F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP2H4b F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP2H4
+XP2H5a F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range folding unit on F2, ~3.4 uA at tt (5 units a side); drawn as 2 fingers of W=8
+XP2H5b F2    VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP2H5
 XNCH   VPCH  NBH   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 1 uA into the high-range PMOS cascode bias
 XPCH   VPCH  VPCH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=3 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; VPCH: long diode at 1 uA, VPCH leaves the high-range folding units ~0.25 V
 XPCHX  VPCH  EN    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: VPCH to VDD
 XPNH   VNCH  VPFH  VDD   VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 1 uA into the high-range NMOS cascode bias
 XNNH   VNCH  VNCH  VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; VNCH: long diode at 1 uA, VNCH leaves N1H/N2H ~0.2 V
 XNNHX  VNCH  ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: VNCH to VSS
-XP3H   D1H   VPCH  F1    VDD  sky130_fd_pr__pfet_01v8 W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range cascode, 8 uA at balance
-XP4H   VO    VPCH  F2    VDD  sky130_fd_pr__pfet_01v8 W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; high-range output cascode; its drain on VO is ~8 fF in the low range
-XN3H   D1H   VNCH  N1H   VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range NMOS cascode
-XN4H   VO    VNCH  N2H   VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range output NMOS cascode
-XN1H   N1H   D1H   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range mirror, 8 uA at balance, up to 16 uA
-XN2H   N2H   D1H   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; matched to XN1H
+XP3Ha  D1H   VPCH  F1    VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range cascode, 8 uA at balance; drawn as 2 fingers of W=8
+XP3Hb  D1H   VPCH  F1    VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP3H
+XP4Ha  VO    VPCH  F2    VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; high-range output cascode; its drain on VO is ~8 fF in the low range; drawn as 2 fingers of W=8
+XP4Hb  VO    VPCH  F2    VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; finger b of XP4H
+XN3Ha  D1H   VNCH  N1H   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range NMOS cascode; drawn as 2 fingers of W=4
+XN3Hb  D1H   VNCH  N1H   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XN3H
+XN4Ha  VO    VNCH  N2H   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range output NMOS cascode; drawn as 2 fingers of W=4
+XN4Hb  VO    VNCH  N2H   VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XN4H
+XN1Ha  N1H   D1H   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; high-range mirror, 8 uA at balance, up to 16 uA; drawn as 2 fingers of W=4
+XN1Hb  N1H   D1H   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XN1H
+XN2Ha  N2H   D1H   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; matched to XN1H; drawn as 2 fingers of W=4
+XN2Hb  N2H   D1H   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; finger b of XN2H
 XD1HX  D1H   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; EN low: D1H to VSS
 
 * ---------------------------------------------------------------- over-range detector (OVR)

@@ -187,7 +187,7 @@ lappend rows [list PM up [list \
   {XPK1 p 2 0.5 1 PK IB VDD} {XPK2 p 2 0.5 1 NB HOLDB PK} \
   {XPPa p 0.42 8 1 VPC VPC PP1} {XPPb p 0.42 8 1 PP1 VPC PP2} {XPPc p 0.42 8 1 PP2 VPC VDD} \
   {XPBX p 0.42 0.5 1 IB PDB VDD} {XPFX p 0.42 0.5 1 VPF PDB VDD} {XPPX p 0.42 0.5 1 VPC PDB VDD} \
-  {XPFH p 4 1 2 VDD VPFH VPFH} {XPFHX p 0.42 0.5 1 VPFH EN VDD} {XPNH p 4 1 1 VNCH VPFH VDD} \
+  {XPFH p 8 1 1 VPFH VPFH VDD} {XPFHX p 0.42 0.5 1 VPFH EN VDD} {XPNH p 4 1 1 VNCH VPFH VDD} \
   {XPCH p 0.42 3 1 VPCH VPCH VDD} {XPCHX p 0.42 0.5 1 VPCH EN VDD}]]
 
 # channel c lies below row c; explicit track orders (bottom to top) where it matters ("-": an

@@ -337,6 +337,16 @@ showed them (bench, corner). Newest at the end of each block's list.
   substrate, 12.4 aF/um2 and 41 aF/um of fringe in Magic's sky130A extraction), with SR's junctions
   and gates beside. No shield helps: one under C2 tied to VSS adds to it, to IIN moves the same
   capacitance onto IIN, to VINT puts it across Cf. Open: stands in signoff/pending with this figure.
+- **The high range's sink fell short at ss_cold with the cell extracted** (`bash .ci/run` on a clean
+  clone, 2026-12-23: stability printed no pm_deg, the int05_hi copy stuck at vint 0.554 V with v(iin)
+  175 mV above vref; ramp_hi lin_err_pct 9.95%, the 10 uA edge 887 ns; both met on the schematic).
+  Cause: the kit's models are binned by finger width (a bin edge at W = 7 um). The folding diode XPFH
+  was drawn as two W=4 fingers and its copies, the folding units, as W=8 fingers, so the drawn mirror
+  ratio crossed a bin and the folding current at ss_cold, 1.62 V came out below the 10 uA sink
+  (F2 collapsed, 0.35 V). The schematic, with W=8 and W=16 devices, sat in one bin and hid it. Fix:
+  XPFH drawn as one W=8 finger; the high-range mirrors written in the netlist as their drawn fingers.
+  Extracted, ss_cold (signoff sim, 2026-12-23): stability pm_deg 75.9 with int05_hi at 0.50004 V;
+  ramp_hi lin_err_pct 0.398%.
 - **The detector lets go in the high range's RESET above ~2.2x full scale** (detector bench, schematic,
   tt / ss_cold / ff_hot, 2026-12-23): OVR is high only from 1.84-2.2x (tt), 1.48-1.9x (ss_cold) and
   2.33-3.7x (ff_hot); above that VO rises to ~1.95 V and XP4H (gate VPCH) conducts backwards from VO

@@ -9,11 +9,17 @@ ramp_hi: linearity of the edge time against t = a/I + b in the high range (RNG =
 * drive and the switches' Ron bear on the edge). The line t = a/I + b goes through the 1 uA and
 * 10 uA points; lin_err_pct is the larger error of the 2.5 uA and 5 uA points against it, in percent
 * of the line. a is nominally (Cf + Cf2) * 0.5 V = 5 pC.
+* The range ratio: the same deck with rng held low at 1 uA and 250 nA gives the low range's a_lo
+* (the line through those two points, as benches/ramp.sp's); ratio = a / a_lo, nominally 10 (Cf2 is
+* nine MIM units drawn exactly like Cf), is what a reading in the high range is scaled by against
+* one in the low range. Figures: t1u_ns .. t10u_ns, a_pc, b_ns, err2p5u_pct, err5u_pct, lin_err_pct,
+* t1u_lo_ns, t250n_lo_ns, a_lo_pc, b_lo_ns, ratio.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bt_core.spice
 .include bt_drive.spice
 .param vdd=1.8 vref=1.0 vthr=0.5
 .param iin_val=1u
+.param rng_v=1
 
 vdd  vdd  0 {vdd}
 vddl vddl 0 {vdd}
@@ -23,8 +29,8 @@ vthrh vthrh 0 {vthr}
 vpd pdi 0 PWL(0 {vdd} 0.1u {vdd} 0.1001u 0)
 vhold holdi 0 PWL(0 {vdd} 3.1u {vdd} 3.1001u 0)
 vrst rsti 0 PWL(0 {vdd} 6.1u {vdd} 6.1001u 0)
-* high range (Cf + Cf2): the host holds rng at 1 from t = 0 through its buffer (bt_drive)
-vrng rngi 0 {vdd}
+* the range: the host holds rng (1: Cf + Cf2, the high range) from t = 0 through its buffer (bt_drive)
+vrng rngi 0 {rng_v*vdd}
 * sense mirror
 iin  0 iin {iin_val}
 .save v(vdd) v(rst) v(cmp)
@@ -37,20 +43,36 @@ xcore vdd 0 vref vthr iin pd rst hold rng cmp ovr bt_core
 .control
 set num_threads=1
 let vh = 0
-let tedge = vector(4)
-let ilist = vector(4)
+let tedge = vector(6)
+let ilist = vector(6)
+let rlist = vector(6)
 let ilist[0] = 1e-6
 let ilist[1] = 2.5e-6
 let ilist[2] = 5e-6
 let ilist[3] = 10e-6
+let ilist[4] = 1e-6
+let ilist[5] = 250e-9
+let cnom = vector(6)
+let j = 0
+repeat 6
+  let rlist[j] = 1
+  let cnom[j] = 5e-12
+  if j > 3
+    let rlist[j] = 0
+    let cnom[j] = 0.5e-12
+  end
+  let j = j + 1
+end
 let k = 0
 let fail = 0
-repeat 4
+repeat 6
   let ival = ilist[k]
+  let rval = rlist[k]
   alterparam iin_val = $&ival
+  alterparam rng_v = $&rval
   reset
-  * 5 pC V / I after rst falls, half again in hand
-  let tstop = 6.4e-6 + 5e-12/ival*1.5
+  * the nominal C * 0.5 V / I after rst falls, half again in hand
+  let tstop = 6.4e-6 + cnom[k]/ival*1.5
   * 0.2 ns steps as in ramp.sp
   tran 0.2n $&tstop 0 0.2n
   let vh = v(vdd)[0]/2
@@ -65,7 +87,7 @@ repeat 4
   end
   let t_ns = tedge[k]*1e9
   let i_na = ival*1e9
-  echo "edge at $&i_na nA: $&t_ns ns"
+  echo "edge at $&i_na nA, rng $&rval: $&t_ns ns"
   destroy all
   let k = k + 1
 end
@@ -93,6 +115,18 @@ if fail = 0
   echo "err2p5u_pct = $&e1"
   echo "err5u_pct = $&e2"
   echo "lin_err_pct = $&lin"
+  let a_lo = (tedge[5] - tedge[4])/(1/ilist[5] - 1/ilist[4])
+  let b_lo = tedge[4] - a_lo/ilist[4]
+  let ratio = a/a_lo
+  let t1u_lo_ns = tedge[4]*1e9
+  let t250n_lo_ns = tedge[5]*1e9
+  let a_lo_pc = a_lo*1e12
+  let b_lo_ns = b_lo*1e9
+  echo "t1u_lo_ns = $&t1u_lo_ns"
+  echo "t250n_lo_ns = $&t250n_lo_ns"
+  echo "a_lo_pc = $&a_lo_pc"
+  echo "b_lo_ns = $&b_lo_ns"
+  echo "ratio = $&ratio"
 else
   echo "ramp_hi: a comparator edge was not found"
 end

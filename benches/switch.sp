@@ -26,7 +26,13 @@
 *   drop_mv (worst of drop_lo_mv and drop_hi_mv: both bounded by 20 mV), ron_kohm (the low range's,
 *   ron_lo_kohm, as the row switch_ron reads it: the ranges' Ron bounds differ, 20, 2 and 5 kOhm, so
 *   no one worst Ron is printed), c_iin_ff_0p50, _0p75, _1p00, c_vint_ff_0p50, _0p75, _1p00,
-*   hi_parts_load_ff (largest C - baseline over levels and both nodes).
+*   hi_parts_load_ff (largest C - baseline over levels and both nodes), cap_ratio (below).
+* Part 3, the range's capacitor ratio: copy XQF (OTA powered down, IIN driven with AC 1 V at 1.0 V, the
+*   AC current out at VINT, held at 0.75 V) gives Cf as the cell shows it, copy XQH the same with RNG
+*   high, Cf + Cf2 through SR; cap_ratio = C(XQH) / C(XQF), nominally 10 (nine MIM units drawn like
+*   Cf), the capacitors and SR alone, without the OTA or the comparator, at 100 kHz. It stands only
+*   where the current through SR is a capacitor's: Re/Im of it within 0.05 (omega Ron (Cf + Cf2)
+*   below 0.05, so that Ron takes less than 0.25% off C).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bt_integrator.spice
 .param vdd=1.8 vref=1.0 vthr=0.5
@@ -80,6 +86,10 @@ IQV3 qbv3 0 250n
 XQF  vdd 0 vrc qf qfv qfv lo lo lo hi qbf qof bt_integrator
 VQF  qfv 0 0.75
 VQFI qf 0 DC 1.0 AC 1
+* the same with RNG high: Cf + Cf2 through SR (C2 to VINT); cap_ratio = its C / XQF's, nominally 10
+XQH  vdd 0 vrc qh qhv qhv lo lo hi hi qbh qoh bt_integrator
+VQH  qhv 0 0.75
+VQHI qh 0 DC 1.0 AC 1
 * Corner fingerprint, for picking the baseline: a lone MIM of Cf's size (the cap corner), an nfet at
 * fixed bias (the process), a 1 kOhm resistor with tc1 = 1%/K (the temperature); vdd is v(vdd).
 XFC  fc 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
@@ -95,7 +105,7 @@ set num_threads=1
 let ok = 1
 * ---- part 1
 save v(vx) v(iina) v(iinb) v(iinc) v(iind) v(vdd) i(vfnd) i(vft) i(vfc)
-save i(vqi1) i(vqi2) i(vqi3) i(vqv1) i(vqv2) i(vqv3) i(vqf)
+save i(vqi1) i(vqi2) i(vqi3) i(vqv1) i(vqv2) i(vqv3) i(vqf) i(vqh)
 dc VX 0.85 1.1 0.05
 let da = v(iina) - v(vx)
 let db = v(iinb) - v(vx)
@@ -157,6 +167,16 @@ let cv3 = imag(-i(vqv3)) / w * 1e15
 let cxf = imag(i(vqf)) / w * 1e15
 let cfp = cfp_ff[0]
 let dcf = cxf[0] - cfp
+let cxh = imag(i(vqh)) / w * 1e15
+let cap_ratio = cxh[0] / cxf[0]
+let cxh_pf = cxh[0] / 1e3
+echo "Cf + Cf2 as the cell shows it (RNG high): $&cxh_pf pF"
+let qh_loss = real(i(vqh)) / imag(i(vqh))
+if abs(qh_loss[0]) gt 0.05
+  echo "switch: Cf + Cf2 through SR is lossy at 100 kHz (Re/Im of its current above 0.05): no cap_ratio"
+else
+  echo "cap_ratio = $&cap_ratio"
+end
 echo "Cf as the cell shows it, less the lone MIM: $&dcf fF"
 let vsup = {$opp}.vsup
 let ifn_ua = {$opp}.ifn_ua

@@ -347,6 +347,13 @@ showed them (bench, corner). Newest at the end of each block's list.
   XPFH drawn as one W=8 finger; the high-range mirrors written in the netlist as their drawn fingers.
   Extracted, ss_cold (signoff sim, 2026-12-23): stability pm_deg 75.9 with int05_hi at 0.50004 V;
   ramp_hi lin_err_pct 0.398%.
+- **The in-circuit range ratio misses 1% at ff_hot** (signoff sim signoff/baobab_tick.toml ramp_hi,
+  extracted, 2026-12-23: a / a_lo 9.930 / 10.001 / 9.814 at tt / ss_cold / ff_hot against 9.9-10.1;
+  the capacitors alone, switch's cap_ratio, 9.961 / 9.963 / 9.952). The low range's a carries more
+  than a tenth of the high range's beyond Cf: a charge that counts once per reading weighs ten times
+  more against 1 pF than against 10 pF. Measured share: the sense mirror's 2 pF on IIN through the
+  OTA's finite gain, 0.7% at ff_hot (0.2 pF in its place: a_lo 0.4725 against 0.4759 pC, scratch
+  deck, same day). The rest (about 1.2%) is not yet accounted for. Open: signoff/pending.
 - **The detector lets go in the high range's RESET above ~2.2x full scale** (detector bench, schematic,
   tt / ss_cold / ff_hot, 2026-12-23): OVR is high only from 1.84-2.2x (tt), 1.48-1.9x (ss_cold) and
   2.33-3.7x (ff_hot); above that VO rises to ~1.95 V and XP4H (gate VPCH) conducts backwards from VO

@@ -7,6 +7,12 @@ integrator, a comparator fires once the integrator output has moved 0.5 V, and a
 records the time. Nominally 1 uA reads 50 and 10 nA reads 5000. Between readings the macro sleeps and
 draws almost nothing; it wakes in a fixed 600 clock cycles. Supply 1.62-1.98 V, 0-70 C.
 
+The analog core also has a second range and an over-range flag at its pins: RNG = 1 switches a
+9 pF capacitor (Cf2) beside Cf and the OTA's high-range units on, for 100 nA to 10 uA (10 uA reads 50
+nominally), and OVR rises when the load is more than the OTA can sink, so that a reading above the
+range is flagged instead of misread. The sequencer does not drive RNG or read OVR yet (RNG is held
+low, the low range); the benches drive RNG from a host buffer.
+
 ## Block diagram
 
 ```
@@ -14,12 +20,14 @@ draws almost nothing; it wakes in a fixed 600 clock cycles. Supply 1.62-1.98 V, 
                  |
         iin -----+------------+-----||----+        Cf = 1 pF MIM, top plate on iin
                  |            |    Cf     |
-                 |   S1 (rst) m  S2 (rst) |        S3: m to vref (!rst | hold)
-                 |            |           |
+                 +------------|----||--c2-+ SR     Cf2 = 9 x 1 pF MIM; SR closed when rng = 1
+                 |   S1 (rst) m  S2 (rst) |        S3: m to vref (!rst | hold); S1H-S3H beside
+                 |            |           |        S1-S3, closed only in the high range
                  +--(-)\      |           |
         vref ------(+) OTA >--+---- vint -+------(-)\
-                 bt_integrator                  (+)  bt_comparator >-- cmp --> bt_seq
-                                          vthr ------/
+            rng -----> (high-range units)          (+)  bt_comparator >-- cmp --> bt_seq
+                 over-range detector --> ovr  vthr ------/
+                 bt_integrator
    bt_bias: beta multiplier -> IB_OTA, IB_CMP (pd stops both)
    bt_seq (SystemVerilog): clk, rst_n, req, cmp -> pd, rst, hold, code[13:0], valid, ovf, busy
 ```
@@ -27,9 +35,9 @@ draws almost nothing; it wakes in a fixed 600 clock cycles. Supply 1.62-1.98 V, 
 | Block | File | What it is |
 |---|---|---|
 | bt_bias | ip/bt_bias.spice | beta multiplier on res_high_po, start-up that watches for the zero state, power-down; two 250 nA sinks |
-| bt_integrator | ip/bt_integrator.spice | NMOS-input folded-cascode OTA, 1 pF MIM, T reset switch (S1, S2, S3) on nfet_01v8_lvt |
+| bt_integrator | ip/bt_integrator.spice | NMOS-input folded-cascode OTA with high-range units (RNG), Cf = 1 pF and Cf2 = 9 pF MIM with the T-switch SR, T reset switch (S1, S2, S3) on nfet_01v8_lvt with pfet_01v8_lvt high-range sections (S1H-S3H), over-range detector (OVR) |
 | bt_comparator | ip/bt_comparator.spice | non-saturating PMOS preamp of two linear stages (gain ~8 and ~5, poly loads), OTA gain stage with a catch on its output, trip stage, output inverters |
-| bt_core | ip/bt_core.spice | wiring of the three, the OTA's output VO joined to vint, wire estimates between the blocks (benches .include it) |
+| bt_core | ip/bt_core.spice | wiring of the three (pins VDD VSS VREF VTHR IIN PD RST HOLD RNG CMP OVR), the OTA's output VO joined to vint, wire estimates between the blocks (benches .include it) |
 | bt_seq | rtl/bt_seq.sv | sequencer: SLEEP, WAKE (600 cycles, hold 300), INTEG, RESET (250 cycles); 2-flop synchroniser; gated 14-bit counter |
 | bt_seq_cosim | rtl/bt_seq_cosim.sv | one input and one output vector around bt_seq, for ngspice's d_cosim with Verilator |
 

@@ -101,7 +101,7 @@ sweep` runs the same bench), tt, 2026-12-23. The ideal code is floor(f_clk * 1 p
 | 10 | 5290 | 5000 | 52900.3 |
 
 Layouts (Magic Tcl from the kit's device generators; `make layout` writes the GDS into build/layout):
-doc/layout_bt_integrator.png (118.5 x 118.9 um, `signoff run signoff/bt_integrator.toml`: SIGNOFF PASS)
+doc/layout_bt_integrator.png (262.3 x 177.7 um, both ranges and the detector, `signoff run signoff/bt_integrator.toml`: SIGNOFF PASS, 2026-12-23)
 and doc/layout_bt_comparator.png (105.7 x 109.7 um, `signoff run signoff/bt_comparator.toml`: DRC, LVS
 and extraction pass, its residual row met: 1.34 / 1.64 / 1.12 ns).
 

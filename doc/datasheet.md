@@ -34,6 +34,14 @@ corner and 70 C, `make sweep-model` (model/bench.py; block runs with the drawn b
 | ovf | out | VDD logic | overflow: code = 16383 |
 | busy | out | VDD logic | 1 in every state but SLEEP |
 
+The analog core (bt_core) has two more pins, which the sequencer does not drive or read yet (it
+holds RNG low: the low range):
+
+| Pin | Dir | Level | Function |
+|---|---|---|---|
+| RNG | in | VDD logic | 0: low range, Cf = 1 pF, 10 nA - 1 uA; 1: high range, Cf + Cf2 = 10 pF, 100 nA - 10 uA. Change it only while rst = 1, so that both capacitors are discharged before a reading |
+| OVR | out | VDD logic | over-range: high when the OTA can no longer hold the virtual ground (the load above what the range can sink); low in PD; asynchronous, to be synchronised like cmp |
+
 ## Operating conditions
 
 Supply 1.62-1.98 V, 0-70 C, vref = 1.0 V, vthr = 0.5 V at every corner. Input 10 nA to 1 uA.
@@ -80,8 +88,10 @@ through 100 nA and 1 uA), extracted:
 a follows Cf (MIM corners) and the swing vreset - vthr; about 4.4% of it at every corner is Magic's
 extraction counting 43.9 fF between the MIM's plates on top of the device (doc/failures.md). b holds
 the OTA's I/Gm, the comparator's delay (76 ns of it at 1 V/us, tt) and the start of integration. At
-the crossings lin_err_pct was 0.009-0.158% (signoff/crossings.toml, ramp) with the comparator before
-its second gain stage; ramp has not been run at the crossings with the present comparator.
+the crossings lin_err_pct is 0.171 / 0.134 / 0.228 / 0.393 / 0.035% (ss_hot_low, ff_cold_high,
+ff_hot_low, tt_rhi_clo, tt_rlo_chi; `signoff sim signoff/crossings.toml ramp`, the present
+integrator and comparator drawn and extracted, 2026-12-23): met, and above the 0.3% stretch at
+tt_rhi_clo (resistors high: the bias, and with it the OTA's currents, lowest).
 
 Codes through the whole circuit (the sweep bench, which `make sweep` runs, tt, one reading after the
 wake-up at each current):
@@ -126,6 +136,53 @@ below). Before the endpoint correction the code's gain error is that of a agains
 
 (doc/plots.py from doc/model_sweep.csv, `make sweep-model`, 2026-12-23.)
 
+## High range and over-range (core pins RNG, OVR)
+
+| Range | RNG | C | Input | 1x full scale reads (nominal) |
+|---|---|---|---|---|
+| low | 0 | Cf = 1 pF | 10 nA - 1 uA | 1 uA: 50 |
+| high | 1 | Cf + Cf2 = 10 pF | 100 nA - 10 uA | 10 uA: 50 |
+
+Cf2 is nine MIM units drawn exactly like Cf, in one 2 x 5 array with Cf's unit in the middle of the
+bottom row, so the ratio is set by geometry. SR, a T-switch, joins Cf2's bottom plate (c2) to vint
+when RNG = 1; while it is open its middle node sits at vref and c2 floats, so that iin sees Cf2
+only in series with c2's own capacitance. The high range adds reset sections (pfet_01v8_lvt) beside
+S1-S3 and OTA units with their own bias nodes, fed from a copy of IB that RNG switches on.
+
+ramp_hi (edge times at 1, 2.5, 5 and 10 uA with RNG = 1; t = a/I + b through 1 and 10 uA) and the
+low range's a from the same deck at 1 uA and 250 nA, extracted (`signoff sim
+signoff/baobab_tick.toml ramp_hi --corner tt,ss_cold,ff_hot`, 2026-12-23):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a (pC) | 5.265 | 5.896 | 4.670 |
+| b (ns) | 120.5 | 139.9 | 102.1 |
+| t at 10 uA (ns) | 647.0 | 729.5 | 569.1 |
+| lin_err_pct at 2.5 and 5 uA (row 1%, stretch 0.3%) | 0.218 | 0.398 | 0.146 |
+| ratio a / a(low range) (row 9.9-10.1) | 9.930 | 10.001 | 9.814 |
+| cap_ratio, the capacitors alone (switch, OTA off) | 9.961 | 9.963 | 9.952 |
+
+The in-circuit ratio misses its 1% at ff_hot: the low range's a carries charges that count once per
+reading (0.7% of it the sense mirror's 2 pF through the OTA's finite gain); a host that corrects
+each range with its own two points does not see it (signoff/pending, doc/failures.md).
+At the five crossings (`signoff sim signoff/crossings.toml ramp_hi`, 2026-12-23) lin_err_pct is
+0.283 / 0.163 / 0.315 / 0.418 / 0.085% (ss_hot_low, ff_cold_high, ff_hot_low, tt_rhi_clo,
+tt_rlo_chi) and the ratio 9.977 / 9.858 / 9.955 / 9.939 / 9.928. Reset paths in the high range
+(switch): Ron(S1+S2) 1.16 / 0.43 / 0.84 / 0.69 / 0.69 kOhm at those crossings, Ron(S1+S3) at most
+1.57 kOhm; the low range's ramp there: lin_err_pct 0.171 / 0.134 / 0.228 / 0.393 / 0.035%.
+
+With RNG low the high-range parts add 124-126 fF to iin (against the project's 50 fF, unmet: c2's
+nine MIM bottom plates carry about 84 fF to the substrate) and 37-38 fF to vint (switch, extracted).
+
+Over-range: the detector senses the OTA's folded node F2, which collapses once the input pair takes
+all of its folding current (the output branch starved). On the schematic (detector bench, 2026-12-23)
+it trips at 1.81 / 1.47 / 2.36 x full scale in the low range and 1.81 / 1.45 / 2.30 x in the high
+range (tt / ss_cold / ff_hot), is low at 1x and high at 3x in both, and is low in PD. Known defect,
+not yet mended: in the high range in RESET above about 2.2 x full scale (tt) OVR falls again (the
+high-range output cascode conducts backwards into F2) and returns in INTEG about 370 ns after the rst
+edge; near the trip the detector draws up to 0.33 uA against a 0.2 uA budget. Its rows are not in the
+sign-off yet (signoff/pending).
+
 ## Comparator delay against slope
 
 cmp_slope (the comparator alone as drawn, extracted; ramp on INN through vthr; delay from vint = vthr
@@ -146,7 +203,8 @@ The delay is measured from vint = vthr, so it holds the offset's share, -vos/S (
 delay from the trip level (75.8 ns at 1 V/us and 85.6 ns at 0.01 V/us, tt). The residual after
 c0 + c1/S through 0.1 and 1 V/us, at 0.25 and 0.5 V/us, is 1.34 / 1.65 / 1.11 ns (the project's row:
 2 ns), 0.94-1.62 ns at the five crossings (signoff sim signoff/crossings.toml cmp_slope,
-2026-12-23). On the schematic alone it is 2.40 / 2.61 / 2.30 ns: the sizes were chosen with the
+2026-12-23; run again with the present integrator the same day: 1.23 / 1.29 / 0.94 / 1.26 / 1.62 ns
+at ss_hot_low, ff_cold_high, ff_hot_low, tt_rhi_clo, tt_rlo_chi). On the schematic alone it is 2.40 / 2.61 / 2.30 ns: the sizes were chosen with the
 drawn wiring in place. Input capacitance at INN: 159 / 166 / 155 fF (cin_ff, charge at 1 V/us).
 Under mismatch (tt, drawn, seeds 1-60): offset sigma 1.94 mV, delay at 1 V/us less the offset's share
 1.70 ns sigma (the 60-seed runs, 2026-12-23).
@@ -204,7 +262,7 @@ ff_hot; wakeup.sp).
 
 | Block | Area | Source |
 |---|---|---|
-| bt_integrator | 118.50 x 118.89 um (14,088 um2) | layout/bt_integrator.tcl (doc/layout_bt_integrator.png) |
+| bt_integrator | 262.34 x 177.69 um (46,615 um2, signoff's area figure), both ranges and the detector | layout/bt_integrator.tcl (doc/layout_bt_integrator.png) |
 | bt_comparator | 105.7 x 109.7 um (11,575 um2, signoff's area figure) | layout/bt_comparator.tcl (doc/layout_bt_comparator.png) |
 | bt_bias | not drawn | schematic only |
 | bt_seq | 3,050 um2 of standard cells (309 cells) in an 83.68 x 83.68 um die | flow/run.sh (stock OpenROAD flow, sky130hd) |

@@ -53,14 +53,14 @@ Noted in the review, not faults:
 ## Findings R11-R16 (the high range and over-range)
 
 Figures from `signoff sim signoff/baobab_tick.toml BENCH --corner C`, 2026-12-23, bt_integrator as
-drawn again and extracted unless a line says "schematic". The crossings have not been run on the new
-integrator (signoff/pending).
+drawn again and extracted unless a line says "schematic"; the crossings from `signoff sim
+signoff/crossings.toml BENCH`, the same day.
 
 | Finding | Run or test | Figure | State |
 |---|---|---|---|
 | R11 virtual ground lost above ~1.2 uA | DC sink sweep in RESET (scratch deck, schematic); ramp and wakeup at ss_cold | low-range sink 1.95-2.2 uA in RESET (schematic); ramp lin_err_pct 0.203% (ss_cold), 0.164% (tt); wakeup ss_cold peak v(iin) 1.024 V, code_step 0 | low range within full scale handled; flagged above by OVR (R14); overrange bench not built |
 | R12 high-range sections must not load VINT | pfet_01v8_lvt sections in VDD's n-well, SR's nfets with bodies on X and VSS (ip/bt_integrator.spice); switch bench | added with RNG low: VINT 37-38 fF, IIN 125 fF (tt) against 50 fF | VINT met; IIN open (C2's MIM plates, doc/failures.md) |
-| R13 high-range units must settle within 1 us | own gate nodes NBH, VPFH, VPCH, VNCH, D1H from one switched copy of IB; wakeup high-range case; stability, six loops | wakeup code_step_hi 0 (tt, schematic); pm_deg 73.5 worst of six (tt); high-range Ron(S1+S2) 0.69 kOhm, Ron(S1+S3) 0.82 kOhm (tt) | handled at tt; range bench (first code after a switch) not built |
+| R13 high-range units must settle within 1 us | own gate nodes NBH, VPFH, VPCH, VNCH, D1H from one switched copy of IB; wakeup high-range case; stability, six loops | wakeup code_step_hi 0 (tt, schematic); stability at ss_cold 75.9 deg worst of six, the high range's integrating loops 80.4 and 79.5 deg (a margin near 80 deg puts the next pole about 5.7 times above the crossover, for a two-pole loop), after the folding diode was drawn in its copies' model bin (doc/failures.md); high-range Ron(S1+S2) 0.69 kOhm, Ron(S1+S3) 0.82 kOhm (tt), at most 1.16 and 1.57 kOhm at the five crossings | handled; range bench (first code after a switch) not built |
 | R14 reading runs long above the sink, ovr missed | detector on F2 (NOR with PD) in ip/bt_integrator.spice | trips in RESET at 2.0-2.2 x (low) and 1.75-2.0 x (high) full scale, tt / ss_cold / ff_hot (DC sweeps, schematic); never high at 1x in ramp_hi at any corner (schematic); detector bench (schematic): trip 1.81 / 1.47 / 2.36x low, 1.81 / 1.45 / 2.30x high, but the high range's OVR falls again in RESET above ~2.2x (tt) | built and drawn; defect and rows open (signoff/pending, doc/failures.md) |
 | R15 no fixed code threshold | the flag comes from the core (R14) | as R14 | sequencer side not built |
-| R16 class-A OTA and 2x full scale | high range: 18 uA of sink at tt, 80 uA supply budget; convert and convert_hi | convert ivdd_ua 11.55 (tt, locked 12); convert_hi 49.4 uA (tt, schematic); ramp_hi lin_err_pct 0.084 / 0.073 / 0.118% (tt / ss_cold / ff_hot, schematic), 0.151% (ff_hot, extracted) | handled for the rows run; overrange bench not built |
+| R16 class-A OTA and 2x full scale | high range: 18 uA of sink at tt, 80 uA supply budget; convert and convert_hi | convert ivdd_ua 11.55 (tt, locked 12); convert_hi 49.4 uA (tt, schematic); ramp_hi lin_err_pct 0.218 / 0.398 / 0.146% (tt / ss_cold / ff_hot), 0.085-0.418% at the crossings; range ratio a / a_lo 9.930 / 10.001 / 9.814 (row 9.9-10.1, unmet at ff_hot), capacitors alone 9.961 / 9.963 / 9.952 | handled for the rows run; range ratio at ff_hot open; overrange bench not built |

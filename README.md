@@ -43,45 +43,60 @@ low, the low range); the benches drive RNG from a host buffer.
 
 ## Results
 
-From `signoff run signoff/baobab_tick.toml` (`make test`; run in the project tree, 2026-12-23, 08:22
-UTC: SIGNOFF PASS), the model rows from `make sweep-model` (same day, 08:34), at the corners of the locked
-limits file: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C,
-res and cap low). bt_integrator and bt_comparator are drawn (layout/) and every bench simulates their
-extracted netlists (capacitance); bt_bias, the host's standard cells and the wiring between the blocks
-(stated estimates in ip/bt_core.spice) are schematic. Rows not met, and parts not built, would stand in
-signoff/pending, which is empty at this run (every row met, every part of the specification built);
-doc/review.md gives each finding's run, doc/failures.md each failure, and
-doc/datasheet.md the macro's figures for a PMU designer (pins, host sequence, transfer function).
+From `bash .ci/run` on a clean clone of commit da889e4 (`make test`, then `signoff run
+signoff/baobab_tick.toml`, 2026-12-23: 32 of 34 rows met, the other two on the pending list), at the corners of the locked limits file: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap
+low). bt_integrator (both ranges and the over-range detector) and bt_comparator are drawn (layout/) and
+every bench simulates their extracted netlists (capacitance); bt_bias, the host's standard cells and
+the wiring between the blocks (stated estimates in ip/bt_core.spice) are schematic. Rows not met, and
+parts not built, stand in signoff/pending with their figures; doc/review.md gives each finding's run,
+doc/failures.md each failure, and doc/datasheet.md the macro's figures for a PMU designer (pins,
+host sequence, transfer function in both ranges, over-range).
+
+Low range (RNG = 0, the specification's rows, locked):
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| linearity (ramp.lin_err_pct) | <= 1 % | 0.132 | 0.162 | 0.115 | met, extracted (stretch 0.3% met) |
-| supply_current (convert.ivdd_ua) | <= 12 uA, tt | 11.47 | (9.80) | (13.83) | met |
-| powerdown_current (powerdown.ivdd_na) | <= 200 nA, ff_hot | | | 0.45 | met (stretch 50 nA met) |
-| leakage (leak.ileak_pa) | <= 100 pA, ff_hot | | | 3.01 | met (no gate leakage or GIDL in the kit's models) |
-| wakeup (wakeup.code_step) | <= 1 count | 0 | 0 | 0 | met (first/steady 65/65, 73/73, 58/58 at 1 uA) |
-| mismatch (cross1u.t_cross_ns, sigma/mean, 50 seeds) | <= 0.01 | 0.0059 | | | met (t 658.2 ns, sigma 3.84 ns) |
-| function_typical (sweep.code_err_counts) | <= 1 count | 0.88 | | | met |
-| function (convert.code_err_counts) | <= 1 count | 0.88 | 0.54 | 0.86 | met |
-| stability (stability.pm_deg) | >= 60 deg | 81.3 | 79.5 | 81.7 | met |
+| linearity (ramp.lin_err_pct) | <= 1 % | 0.163 | 0.203 | 0.135 | met (stretch 0.3% met) |
+| supply_current (convert.ivdd_ua) | <= 12 uA, tt | 11.55 | (9.87) | (13.92) | met |
+| powerdown_current (powerdown.ivdd_na) | <= 200 nA, ff_hot | | | 0.65 | met (stretch 50 nA met) |
+| leakage (leak.ileak_pa) | <= 100 pA, ff_hot | | | 0.77 | met (no gate leakage or GIDL in the kit's models) |
+| wakeup (wakeup.code_step) | <= 1 count | 0 | 0 | 0 | met |
+| mismatch (cross1u, sigma/mean, 50 seeds) | <= 0.01 | 0.0076 | | | met (mean 664.8 ns) |
+| function_typical (sweep.code_err_counts) | <= 1 count | 0.95 | | | met |
+| function (convert.code_err_counts) | <= 1 count | 0.57 | 0.29 | 0.52 | met |
+| stability (stability.pm_deg, worst of six loops, both ranges) | >= 60 deg | 78.2 | 75.9 | 78.4 | met |
 | startup (bias.t_start_us) | <= 3 us | 1.08 | 1.28 | 1.01 | met |
-| model_error (model.err_pct, 70 C) | <= 2 % | 0.176 | 0.195 | 0.151 | met (model from extracted block runs; `make sweep-model`) |
-| model_codes (model.code_err_counts, 70 C) | <= 1 count | 0.997 | 0.995 | 0.9994 | met (the code law over the grid: below 1 by construction) |
-| model_agreement (model.agree_pct) | <= 1 % | 0.119 | 0.144 | 0.083 | met (model against bt_core at 300 nA; `make sweep-model`) |
-| logic_bench, logic_reset (seq.failures, seq.unknown_after_reset) | 0 | 0, 0 | | | met (RTL, no corner) |
-| flow_routed, flow_setup_slack, flow_hold_slack (flow.*) | 0, >= 0, >= 0 | 0, 1.401 ns, 0.114 ns | | | met (stock OpenROAD flow, slow and fast, 5% derate) |
-| cmp_residual (cmp_slope.resid_ns), project row | <= 2 ns | 1.34 | 1.65 | 1.11 | met with the comparator drawn (schematic alone 2.40 / 2.61 / 2.30: the sizes lean on the drawn wiring) |
-| switch_ron, switch_drop (switch.*), project rows | <= 20 kOhm, 20 mV | 1.84 | 17.54 | 1.04 | met |
-| bias_start (bias.t_start_us), project row | <= 2 us | 1.08 | 1.28 | 1.01 | met |
-| supply_dip (dip.dip_code_step), project row | <= 1 count | 0 | 0 | 0 | met |
-| sequencer_sleep_current (seq_sleep.seq_sleep_na), project row | <= 50 nA, ff_hot | (3.53) | | 17.44 | met (routed gate netlist on the kit's transistors) |
+| model_error, model_codes, model_agreement (model.*) | <= 2 %, 1 count, 1 % | 0.209, 0.9985, 0.139 | 0.224, 0.9997, 0.170 | 0.179, 0.9970, 0.098 | met (worst of 27 and 70 C for the first two; the model from extracted block runs) |
+| logic_bench, logic_reset, flow_* (seq, flow) | 0, >= 0 slack | 0, 0; 0 violations, setup 1.401 ns, hold 0.114 ns | | | met (RTL; stock OpenROAD flow, slow and fast, 5% derate) |
+
+Project rows (doc/review.md gives their reasons):
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| cmp_residual (cmp_slope.resid_ns) | <= 2 ns | 1.34 | 1.65 | 1.11 | met |
+| switch_ron, switch_drop (switch.*) | <= 20 kOhm, 20 mV | 1.84 | 17.54 | 1.04 | met (drop 6.9 / 17.5 / 5.1 mV) |
+| bias_start (bias.t_start_us) | <= 2 us | 1.08 | 1.28 | 1.01 | met |
+| supply_dip (dip.dip_code_step) | <= 1 count | 0 | 0 | 0 | met |
+| sequencer_sleep_current (seq_sleep.seq_sleep_na) | <= 50 nA, ff_hot | | | 17.44 | met (routed gate netlist on the kit's transistors) |
+| range_hi_linearity (ramp_hi.lin_err_pct) | <= 1 % | 0.218 | 0.398 | 0.146 | met (stretch 0.3% missed at ss_cold) |
+| range_ratio (ramp_hi.ratio, a / a of the low range) | 9.9-10.1 | 9.930 | 10.001 | 9.814 | not met at ff_hot (signoff/pending, doc/failures.md) |
+| cap_ratio (switch.cap_ratio, the capacitors alone) | 9.9-10.1 | 9.961 | 9.963 | 9.952 | met |
+| supply_hi (convert_hi.ivdd_ua, converting 10 uA) | <= 80 uA, tt | 50.1 | (41.4) | (61.8) | met |
+| function_hi (convert_hi.code_err_counts) | <= 1 count | 0.69 | 0.95 | 0.91 | met |
+| wakeup_hi (wakeup.code_step_hi, 10 uA) | <= 1 count | 0 | 0 | 0 | met |
+| mismatch_hi (cross10u, sigma/mean, 50 seeds) | <= 0.01 | 0.0078 | | | met (mean 646.8 ns) |
+| switch_ron_hi, switch_ron_hi_s3 (switch.*) | <= 2, 5 kOhm | 0.69, 0.82 | 1.22, 1.67 | 0.51, 0.58 | met |
+| hi_parts_load (switch.hi_parts_load_ff, RNG low) | <= 50 fF | 125.3 | 126.4 | 124.2 | not met (signoff/pending) |
+| over-range detector rows | trip 1.2-3 x full scale | | | | not yet rows (signoff/pending; datasheet "High range and over-range") |
 
 Over the whole range the error model (`make sweep-model`, every corner and 70 C, 2026-12-23) gives a
 crossing-time error after the endpoint correction of 0.15-0.21% worst, INL 1.3-1.9 counts and DNL
 0.43-0.77 (doc/datasheet.md, "Error, INL and DNL over the range"; table doc/model_sweep.md).
 
-The crossing time follows t = a/I + b: a = 0.528 / 0.588 / 0.474 pC and b = 131 / 148 / 115 ns at
-tt / ss_cold / ff_hot (ramp, extracted). a is about 4% above Cf * 0.5 V partly because Magic's
+The crossing time follows t = a/I + b: a = 0.531 / 0.590 / 0.476 pC and b = 135 / 153 / 119 ns at
+tt / ss_cold / ff_hot in the low range (ramp, the run above), and a = 5.265 / 5.896 / 4.670 pC, b =
+121 / 140 / 102 ns in the high range (ramp_hi; datasheet "High range and over-range"). a is about 4% above Cf * 0.5 V partly because Magic's
 extraction counts 43.9 fF between the MIM's plates on top of the device (doc/failures.md); b holds the
 OTA's I/Gm, the comparator's delay (76 ns at 1 V/us, extracted, tt) and the start of integration. The
 endpoint correction of the specification's model removes both.
@@ -92,13 +107,13 @@ sweep` runs the same bench), tt, 2026-12-23. The ideal code is floor(f_clk * 1 p
 
 | I (nA) | code | ideal code | t from the rst edge (ns) |
 |---|---|---|---|
-| 1000 | 65 | 50 | 658.8 |
-| 500 | 118 | 100 | 1185.6 |
-| 200 | 277 | 250 | 2771.7 |
-| 100 | 541 | 500 | 5414.2 |
-| 50 | 1069 | 1000 | 10695.5 |
-| 20 | 2652 | 2500 | 26523.9 |
-| 10 | 5290 | 5000 | 52900.3 |
+| 1000 | 66 | 50 | 665.6 |
+| 500 | 119 | 100 | 1194.3 |
+| 200 | 278 | 250 | 2787.5 |
+| 100 | 544 | 500 | 5441.3 |
+| 50 | 1074 | 1000 | 10745.2 |
+| 20 | 2664 | 2500 | 26642.6 |
+| 10 | 5311 | 5000 | 53119.5 |
 
 Layouts (Magic Tcl from the kit's device generators; `make layout` writes the GDS into build/layout):
 doc/layout_bt_integrator.png (262.3 x 177.7 um, both ranges and the detector, `signoff run signoff/bt_integrator.toml`: SIGNOFF PASS, 2026-12-23)

@@ -220,29 +220,17 @@ noise run.
 
 ## Rows
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| linearity (ramp.lin_err_pct) | <= 1% | 0.132 | 0.162 | 0.115 | extracted |
-| supply_current (convert.ivdd_ua) | <= 12 uA at tt | 11.47 | (9.80) | (13.83) | extracted |
-| powerdown_current (powerdown.ivdd_na) | <= 200 nA at ff_hot | | | 0.45 | extracted |
-| leakage (leak.ileak_pa) | <= 100 pA at ff_hot | | | 3.01 | extracted (kit models: no gate leakage, no GIDL) |
-| wakeup (wakeup.code_step) | <= 1 count | 0 | 0 | 0 | extracted, whole circuit |
-| mismatch (cross1u, sigma/mean, 50 seeds) | <= 0.01 | 0.0059 | | | extracted |
-| function_typical (sweep.code_err_counts) | <= 1 count | 0.88 | | | extracted, whole circuit |
-| function (convert.code_err_counts) | <= 1 count | 0.88 | 0.54 | 0.86 | extracted, whole circuit |
-| stability (stability.pm_deg) | >= 60 deg | 81.3 | 79.5 | 81.7 | extracted |
-| startup (bias.t_start_us) | <= 3 us | 1.08 | 1.28 | 1.01 | schematic (bias not drawn) |
-| supply_dip (dip.dip_code_step), project row | <= 1 count | 0 | 0 | 0 | extracted, whole circuit |
-| sequencer_sleep_current (seq_sleep.seq_sleep_na), project row | <= 50 nA at ff_hot | (3.53) | | 17.44 | routed gate netlist, kit transistors |
-| cmp_residual (cmp_slope.resid_ns), project row | <= 2 ns | 1.34 | 1.65 | 1.11 | extracted |
-| model_error (model.err_pct, 70 C) | <= 2% | 0.176 | 0.195 | 0.151 | model (`make sweep-model`) |
-| model_codes (model.code_err_counts, 70 C) | <= 1 count | 0.997 | 0.995 | 0.9994 | model (code law over the grid; `make sweep-model`) |
-| model_agreement (model.agree_pct) | <= 1% | 0.119 | 0.144 | 0.083 | model against the extracted core at 300 nA (`make sweep-model`) |
+Every row of the present design, both ranges, with its figure at each corner: README.md, "Results"
+(`bash .ci/run` on a clean clone of commit da889e4, 2026-12-23). The sections above that name the
+08:22 sign-off run are that earlier run's figures, on the integrator before the high range; where a
+section names a later run, its figures are the present design's.
 
 ## Supply and power-down
 
-Analog supply while converting 1 uA (input excluded): 11.47 uA at tt (bias 1.25, integrator about
-7.5, comparator 2.85 uA). Off (SLEEP, clk stopped) at ff_hot: analog 0.45 nA (powerdown) plus sequencer 17.44 nA (seq_sleep:
+Analog supply while converting 1 uA in the low range (input excluded): 11.55 uA at tt (9.87 / 13.92
+uA at ss_cold / ff_hot); converting 10 uA in the high range: 50.1 uA at tt (41.4 / 61.8 uA), the
+high-range OTA units on (convert and convert_hi, the run of README.md's "Results"). In the earlier
+08:22 run the low range drew 11.47 uA at tt (bias 1.25, integrator about 7.5, comparator 2.85 uA). Off (SLEEP, clk stopped) at ff_hot: analog 0.45 nA (powerdown) plus sequencer 17.44 nA (seq_sleep:
 the flow's routed gate netlist on the kit's transistor netlists), about 17.9 nA for the whole macro;
 the sequencer draws 3.53 nA at tt (signoff sim signoff/baobab_tick.toml seq_sleep, 2026-12-23). The sequencer, not
 the analog core, sets the macro's off current. At ss_cold the kit's model of one pfet_01v8_hvt size

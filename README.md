@@ -77,7 +77,7 @@ Project rows (doc/review.md gives their reasons):
 | cmp_residual (cmp_slope.resid_ns) | <= 2 ns | 1.34 | 1.65 | 1.11 | met |
 | switch_ron, switch_drop (switch.*) | <= 20 kOhm, 20 mV | 1.84 | 17.54 | 1.04 | met (drop 6.9 / 17.5 / 5.1 mV) |
 | bias_start (bias.t_start_us) | <= 2 us | 1.08 | 1.28 | 1.01 | met |
-| supply_dip (dip.dip_code_step) | <= 1 count | 0 | 0 | 0 | met |
+| supply_dip (dip.dip_code_step, VDD to half for 0.4 us during INTEG) | <= 1 count | 0 | 0 | 0 | met |
 | sequencer_sleep_current (seq_sleep.seq_sleep_na) | <= 50 nA, ff_hot | | | 17.44 | met (routed gate netlist on the kit's transistors) |
 | range_hi_linearity (ramp_hi.lin_err_pct) | <= 1 % | 0.218 | 0.398 | 0.146 | met (stretch 0.3% missed at ss_cold) |
 | range_ratio (ramp_hi.ratio, a / a of the low range) | 9.9-10.1 | 9.930 | 10.001 | 9.814 | not met at ff_hot (signoff/pending, doc/failures.md) |

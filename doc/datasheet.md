@@ -14,9 +14,9 @@ the corners of the locked limits file: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V
 high), ff_hot (ff, 1.98 V, 70 C, res and cap low). The crossings of the ranges (ss 70 C 1.62 V, ff 0 C
 1.98 V, ff 70 C 1.62 V, tt with res high and cap low and the reverse) come from
 `signoff sim signoff/crossings.toml BENCH --corner C`, same day. The model's figures (error after the
-endpoint correction over 10 nA to 1 uA, INL, DNL, agreement, jitter) come from its bench at every
-corner and 70 C, `make sweep-model` (model/bench.py; block runs with the drawn blocks extracted),
-2026-12-23, 08:34 UTC.
+endpoint correction over 10 nA to 1 uA, INL, DNL, agreement, and a jitter estimate that is a lower
+bound, "Noise and jitter") come from its bench at every corner and 70 C, `make sweep-model`
+(model/bench.py; block runs with the drawn blocks extracted), 2026-12-23, 08:34 UTC.
 
 ## Pins
 
@@ -53,7 +53,7 @@ Supply 1.62-1.98 V, 0-70 C, vref = 1.0 V, vthr = 0.5 V at every corner. Input 10
 | SLEEP | until req | 1 | 1 | 1 | analog off; iin and vint tied to vref, the sense current returns into vref |
 | WAKE | 600 cycles (6 us) | 0 | 1 | 1 for 300, then 0 | bias starts under hold, then the OTA takes the input current over |
 | INTEG | t = a/I + b | 0 | 0 | 0 | integrating; the counter runs |
-| RESET | 250 cycles (2.5 us) | 0 | 1 | 0 | Cf discharged; long enough for the bias to restart after a supply dip |
+| RESET | 250 cycles (2.5 us) | 0 | 1 | 0 | Cf discharged. After VDD dips to half for up to 1 us during INTEG, the next reading is within one count. After a dip to 0 V, or a longer sag, in RESET, the next reading fails (many counts early at the slow corner), so the host discards it |
 
 ```
 clk     _|~|_|~|_|~|_ ... _|~|_|~|_ ... _|~|_|~|_ ... _|~|_|~|_ ... _|~|_
@@ -212,11 +212,14 @@ Under mismatch (tt, drawn, seeds 1-60): offset sigma 1.94 mV, delay at 1 V/us le
 ## Noise and jitter
 
 An estimate from .noise, not a transient noise run (ngspice has no periodic noise and its devices are
-silent in transient): the integrator's reset noise (1 kHz to 1 GHz, 113-127 uV) and the comparator
-preamp's input noise up to its -3 dB bandwidth (98-126 uV), divided by the slope at the crossing:
-about 16 ns rms at 10 nA at tt (16.3-20.0 ns over the corners and 70 C), 1.6-2.0 counts rms, and
-0.16-0.20 ns at 1 uA (model bench, `make sweep-model`, 2026-12-23). Not checked by a seeded transient
-noise run.
+silent in transient): the integrator's noise in reset (1 kHz to 1 GHz, 113-127 uV, the OTA in unity
+feedback through S1 and S2) and the comparator preamp's input noise up to its -3 dB bandwidth (98-126
+uV), divided by the slope at the crossing: about 16 ns rms at 10 nA at tt (16.3-20.0 ns over the
+corners and 70 C), 1.6-2.0 counts rms, and 0.16-0.20 ns at 1 uA (model bench, `make sweep-model`,
+2026-12-23). These figures are a lower bound. The comparator decides while the integrator integrates;
+there the OTA's noise reaches vint raised by the noise gain (Cf + C_iin)/Cf, about 3 with the sense
+mirror's 2 pF on IIN, and the estimate leaves it out, so the jitter at the crossing is higher than
+these figures. Not checked by a seeded transient noise run.
 
 ## Rows
 

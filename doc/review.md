@@ -38,6 +38,7 @@ per-corner logs are in build/signoff/baobab_tick/spec/BENCH/CORNER/run.log.
 | Model product code | tests/test_model.py (pytest, make test): synthetic ramps with known crossings and INL, unequal worst cases in both orders, real ngspice raw files (binary, ascii, two plots), 12 truncated or garbled copies (tests/cases/model/make_cases.py) | 34 passed (2026-12-23); 36 of 36 planted mistakes in a scratch copy of model/ (swapped edge, flipped sign, factor of 2, round for floor, INL against I, big-endian reads, a reader that writes) each failed a test; model/table.py (the sweep table) added later with 4 tests of its own: 38 passed (2026-12-23), not mutation-tested | handled |
 | Second review, case 1: the sequencer's clock in SLEEP | benches/seq_sleep.sh (row sequencer_sleep_current, ff_hot, 50 nA): the flow's routed netlist, taps and fillers included, on the kit's transistor netlists, rst_n low, clk, req, cmp at 0 | 17.44 nA at ff_hot, 3.53 nA at tt (signoff sim, 2026-12-23); 52 dfrtp_1 carry 6.7 nA of it | handled; the sequencer sets the macro's off current |
 | Error model | model/bench.py (bench model): comparator, integrator in place (two decks, run side by side), leakage, noise and one core reading at 300 nA through signoff's header and netlist (drawn blocks extracted); model/predict.py | err_pct 0.176 / 0.195 / 0.151% at 70 C, agree_pct 0.119 / 0.144 / 0.083% (tt / ss_cold / ff_hot), code_err_counts <= 0.9994; jitter at 10 nA estimated 16-20 ns rms (`make sweep-model`, 2026-12-23) | met; agreement is partly by construction (the integrator's terms are fitted at 1 uA and 100 nA on the same core); model_codes checks the code law over the grid only; the planted fault cmp_bias_on_ota_line (below) is aimed at model_agreement |
+| Documents: supply dip, jitter | datasheet RESET row and "Noise and jitter"; README row supply_dip | - | narrowed: supply_dip dips in INTEG only (no bench dips in RESET, which spoils the next reading); jitter figures use reset noise, a lower bound |
 | Planted faults | tests/faults/ota_inputs_swapped.patch (pair swapped in netlist and drawing alike; row stability), tests/faults/layout_pair_unit_miswired.patch (LVS of bt_integrator.toml), tests/faults/code_latency_off_by_one.patch (make rtl-test) | each caught (signoff faults check, 2026-12-23) | handled |
 | R1 again, with the drawn blocks | wakeup.sp prints the peak v(iin) and v(vint) over sleep and wake | 1.114 / 1.364 / 1.021 V at 1 uA and 1.019 / 1.018 / 1.002 V at 10 nA (tt / ss_cold / ff_hot; the first light's 1.030 / 1.035 / 1.025 V at 1 uA): at ss_cold iin peaks 364 mV over vref during WAKE (24.1 us into the bench, rst falls at 26.0 us); its width was not measured; first and steady codes equal at every corner | noted for the host: the sense mirror's output sees up to 1.36 V in WAKE at 1 uA; the datasheet says so |
 | R3 again, the comparator drawn | cmp_slope on the drawn comparator (signoff/bt_comparator.toml and the project run), at the five crossings, and with `--schematic` | resid_ns 1.34 / 1.65 / 1.11 ns drawn, 0.94-1.62 ns at the crossings (signoff run signoff/bt_comparator.toml, signoff sim signoff/crossings.toml cmp_slope); 2.40 / 2.61 / 2.30 ns on the schematic alone; lin_err_pct 0.132 / 0.162 / 0.115% (2026-12-23) | met as drawn (the row judges the drawn cell); the first table's "handled on the schematic" no longer holds: the sizes lean on the drawn wiring |

@@ -44,7 +44,7 @@ low, the low range); the benches drive RNG from a host buffer.
 ## Results
 
 From `bash .ci/run` on a clean clone of commit da889e4 (`make test`, then `signoff run
-signoff/baobab_tick.toml`, 2026-12-23: SIGNOFF OPEN, 32 of 34 rows met and the other two on the pending list, the five planted faults caught; exit 0), at the corners of the locked limits file: tt
+signoff/baobab_tick.toml`, 2026-12-23: SIGNOFF OPEN, 32 of 34 rows met and the other two on the pending list, the five planted faults caught; exit 0; run again on a clean clone of 5c726a8 on 2026-12-24 with the same verdict in 64 minutes against the 30 of the budget, signoff/pending row ci_time; every figure in the tables below was read against that run's report and equals it at the tables' rounding, model_codes at tt now the worst of 27 and 70 C, 0.9987 at 70 C, where the table had given 0.9985, the 27 C figure), at the corners of the locked limits file: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap
 low). bt_integrator (both ranges and the over-range detector) and bt_comparator are drawn (layout/) and
 every bench simulates their extracted netlists (capacitance); bt_bias, the host's standard cells and
@@ -67,7 +67,7 @@ Low range (RNG = 0, the specification's rows, locked):
 | function (convert.code_err_counts) | <= 1 count | 0.57 | 0.29 | 0.52 | met |
 | stability (stability.pm_deg, worst of six loops, both ranges) | >= 60 deg | 78.2 | 75.9 | 78.4 | met |
 | startup (bias.t_start_us) | <= 3 us | 1.08 | 1.28 | 1.01 | met |
-| model_error, model_codes, model_agreement (model.*) | <= 2 %, 1 count, 1 % | 0.209, 0.9985, 0.139 | 0.224, 0.9997, 0.170 | 0.179, 0.9970, 0.098 | met (worst of 27 and 70 C for the first two; the model from extracted block runs) |
+| model_error, model_codes, model_agreement (model.*) | <= 2 %, 1 count, 1 % | 0.209, 0.9987, 0.139 | 0.224, 0.9997, 0.170 | 0.179, 0.9970, 0.098 | met (worst of 27 and 70 C for the first two; the model from extracted block runs) |
 | logic_bench, logic_reset, flow_* (seq, flow) | 0, >= 0 slack | 0, 0; 0 violations, setup 1.401 ns, hold 0.114 ns | | | met (RTL; stock OpenROAD flow, slow and fast, 5% derate) |
 
 Project rows (doc/review.md gives their reasons):

@@ -53,7 +53,7 @@ Supply 1.62-1.98 V, 0-70 C, vref = 1.0 V, vthr = 0.5 V at every corner. Input 10
 | SLEEP | until req | 1 | 1 | 1 | analog off; iin and vint tied to vref, the sense current returns into vref |
 | WAKE | 600 cycles (6 us) | 0 | 1 | 1 for 300, then 0 | bias starts under hold, then the OTA takes the input current over |
 | INTEG | t = a/I + b | 0 | 0 | 0 | integrating; the counter runs |
-| RESET | 250 cycles (2.5 us) | 0 | 1 | 0 | Cf discharged. After VDD dips to half for up to 1 us during INTEG, the next reading is within one count. After a dip to 0 V, or a longer sag, in RESET, the next reading fails (many counts early at the slow corner), so the host discards it |
+| RESET | 250 cycles (2.5 us) | 0 | 1 | 0 | Cf discharged. After VDD dips to half and back within 1 us during INTEG, the next reading is within one count (row supply_dip, 0 counts at tt, ss_cold and ff_hot; `bash .ci/run` on a clean clone, 2026-12-24). After a dip to 0 V, or a longer sag, in RESET, the next reading fails (many counts early at the slow corner), so the host discards it; no bench of the project dips in RESET |
 
 ```
 clk     _|~|_|~|_|~|_ ... _|~|_|~|_ ... _|~|_|~|_ ... _|~|_|~|_ ... _|~|_

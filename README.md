@@ -44,7 +44,7 @@ low, the low range); the benches drive RNG from a host buffer.
 ## Results
 
 From `bash .ci/run` on a clean clone of commit da889e4 (`make test`, then `signoff run
-signoff/baobab_tick.toml`, 2026-12-23: SIGNOFF OPEN, 32 of 34 rows met and the other two on the pending list, the five planted faults caught; exit 0; run again on a clean clone of 5c726a8 on 2026-12-24 with the same verdict in 64 minutes against the 30 of the budget, signoff/pending row ci_time; every figure in the tables below was read against that run's report and equals it at the tables' rounding, model_codes at tt now the worst of 27 and 70 C, 0.9987 at 70 C, where the table had given 0.9985, the 27 C figure), at the corners of the locked limits file: tt
+signoff/baobab_tick.toml`, 2026-12-23: SIGNOFF OPEN, 32 of 34 rows met and the other two on the pending list, the five planted faults caught; exit 0; run again on clean clones of 5c726a8 and 2f7bbce on 2026-12-24 with the same verdict and the same report figures, in 64 and 57 minutes against the 30 of the budget, signoff/pending row ci_time; every figure in the tables below was read against that run's report and equals it at the tables' rounding, model_codes at tt now the worst of 27 and 70 C, 0.9987 at 70 C, where the table had given 0.9985, the 27 C figure), at the corners of the locked limits file: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap
 low). bt_integrator (both ranges and the over-range detector) and bt_comparator are drawn (layout/) and
 every bench simulates their extracted netlists (capacitance); bt_bias, the host's standard cells and
